@@ -1,0 +1,43 @@
+from pathlib import Path
+
+import jinja2
+
+from . import kit
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def shown(path):
+    try:
+        return Path(path).resolve().relative_to(Path.cwd().resolve()).as_posix()
+    except ValueError:
+        return Path(path).name
+
+
+def quad_values(design):
+    quad = design.quad
+    return {"design": shown(design.path), "model": kit.device(quad.device).model,
+            "w": number(quad.half_w), "l": number(quad.l), "vcm": number(design.vcm), "vc1": number(design.vc1), "dv": "0.02"}
+
+
+def write(template, values, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(environment().get_template(template).render(**values))
+    return path
+
+
+def netlists(design, build="build"):
+    build = Path(build)
+    values = quad_values(design)
+    return [write("triode_quad.spice.j2", values, build / "cells" / "triode_quad.spice"),
+            write("quad.sp.j2", values, build / "benches" / "quad.sp")]
