@@ -20,13 +20,7 @@ def layout(args):
 
 def guard_ring(args):
     from .checks import guard_ring as check
-    problems = check.check(args.gds, args.cell)
-    for line in problems:
-        print(line)
-    if problems:
-        return 1
-    print(f"guard ring closed around every lvt diffusion of {args.cell}")
-    return 0
+    return check.run(args.gds, args.cell)
 
 
 def main(argv=None):
