@@ -1,0 +1,52 @@
+PYTHON ?= python3
+DESIGN ?= designs/multiplier.toml
+GIMTRIODE = $(PYTHON) -m gimtriode.cli
+STAMP = build/.installed
+
+.PHONY: all setup netlist layout views unchanged test signoff check clean
+
+all: setup netlist layout
+	@echo "built from $(DESIGN):"
+	@find build/cells build/benches build/layout build/mag build/gds -type f ! -name '*.log' | sort
+
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[test]"
+	@mkdir -p build && touch $@
+
+netlist: setup
+	$(GIMTRIODE) netlist $(DESIGN)
+
+layout: setup netlist
+	$(GIMTRIODE) layout $(DESIGN)
+
+# the committed views are copied from build/ here and nowhere else
+views: netlist layout
+	mkdir -p cells benches layout
+	cp build/cells/*.spice cells/
+	cp build/benches/*.sp benches/
+	cp build/layout/*.tcl layout/
+
+unchanged:
+	@git diff --exit-code --stat -- . ':(exclude)signoff/pending' || { echo "a build step changed a committed file"; exit 1; }
+	@extra=$$(git ls-files --others --exclude-standard -- cells benches layout lef); \
+	  if [ -n "$$extra" ]; then echo "a build step wrote into a committed folder: $$extra"; exit 1; fi
+
+test: setup
+	$(PYTHON) -m pytest -q -p no:cacheprovider
+
+signoff: setup
+	signoff run signoff/multiplier.toml
+
+check: setup
+	@bash scripts/timed.sh "render netlists" $(MAKE) --no-print-directory netlist
+	@bash scripts/timed.sh "draw layouts" $(MAKE) --no-print-directory layout
+	@bash scripts/timed.sh "committed files unchanged" $(MAKE) --no-print-directory unchanged
+	@bash scripts/timed.sh "unit tests" $(MAKE) --no-print-directory test
+	@bash scripts/timed.sh "signoff run signoff/multiplier.toml" $(MAKE) --no-print-directory signoff
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+
+clean:
+	rm -rf build

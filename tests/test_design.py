@@ -1,0 +1,51 @@
+from pathlib import Path
+
+import pytest
+
+from gimtriode import design
+
+ROOT = Path(__file__).resolve().parent.parent
+GOOD = (ROOT / "designs" / "multiplier.toml").read_text()
+
+
+def write(tmp_path, text):
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    return path
+
+
+def test_default_design_loads():
+    loaded = design.load(ROOT / "designs" / "multiplier.toml")
+    assert loaded.quad.device == "nfet_01v8_lvt"
+    assert loaded.quad.half_w == pytest.approx(loaded.quad.w / 2)
+    assert loaded.quad.w * loaded.quad.l >= 50
+    assert loaded.vcm < loaded.vc1
+
+
+@pytest.mark.parametrize("change, message", [
+    (("w = 8.0", "w = 0.82"), "W = 0.41 um is under the kit's minimum"),
+    (("l = 10.0", "l = 0.14"), "L = 0.14 um is under the kit's minimum"),
+    (("halves = 2", "halves = 3"), "halves must be 2"),
+    (("device = \"nfet_01v8_lvt\"", "device = \"nfet_5v0\""), "unknown device 'nfet_5v0'"),
+    (("vcm = 0.35", "vcm = 1.5"), "0 < vcm < vc1"),
+    (("vc1 = 1.45", "vc1 = \"high\""), "'vc1' must be a number"),
+    (("[quad]", "[quad]\nfingers = 4"), r"unknown key \[quad\] fingers"),
+    (("block = ", "colour = \"red\"\nblock = "), "unknown key colour"),
+    (("[core]\nvcm = 0.35\nvc1 = 1.45", ""), r"the table \[core\] is missing"),
+    (("vc1 = 1.45", ""), r"\[core\] lacks vc1"),
+])
+def test_bad_specification_stops(tmp_path, change, message):
+    old, new = change
+    assert old in GOOD
+    with pytest.raises(design.DesignError, match=message):
+        design.load(write(tmp_path, GOOD.replace(old, new)))
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(design.DesignError, match="no such specification file"):
+        design.load(tmp_path / "absent.toml")
+
+
+def test_garbled_toml(tmp_path):
+    with pytest.raises(design.DesignError, match="not valid TOML"):
+        design.load(write(tmp_path, "block = [unclosed\n"))

@@ -1,0 +1,46 @@
+# gimtriode
+
+gimtriode turns a specification into device sizes, SPICE netlists, ngspice testbenches and Magic layouts for
+DXCCII circuits with triode-MOSFET loads on the SKY130 1.8 V devices (nfet_01v8, pfet_01v8 and nfet_01v8_lvt).
+The proving block is the fully balanced two-DXCCII multiplier of Section III of "DXCCII-Based Four-Quadrant
+Analog Multipliers Using Triode MOSFETs". Its first cell to be built is the triode quad, the common-centroid row
+of M1 and M1' that carries the product.
+
+## Set-up and use
+
+On a fresh machine, two commands do all the set-up:
+
+    make          # installs the package, then renders and lays out the default design, designs/multiplier.toml
+    make check    # renders every view from source, runs the unit tests and the sign-off, prints the open items
+
+`make` installs the package with its test extra into the Python that `PYTHON` names (python3 by default) and
+lists what it built under build/. `make check` is what CI runs (.ci/run).
+
+| Command | Result |
+|---|---|
+| `gimtriode netlist designs/multiplier.toml` | build/cells/*.spice and build/benches/*.sp from the templates |
+| `gimtriode layout designs/multiplier.toml` | build/layout/*.tcl, then build/mag and build/gds through Magic |
+| `gimtriode guard-ring build/gds/triode_quad.gds` | the guard-ring check of the quad's GDS |
+| `make views` | copies build/cells, build/benches and build/layout to the committed cells/, benches/ and layout/ |
+
+Generators write only into build/. The committed views in cells/, benches/ and layout/ change only through
+`make views`, and the sign-off holds each of them equal to a fresh build.
+
+## Tools the project needs
+
+The machine must carry ngspice, Magic, Netgen, KLayout (with its Python module), the sky130A kit under
+$PDK_ROOT, and `signoff`, the sign-off command. `signoff run signoff/multiplier.toml` runs the kit's DRC and LVS,
+the extraction and the project's benches on the extracted netlists, and holds every figure against the locked
+specification. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that
+everything that failed is an open item of signoff/pending, which `make check` prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| gimtriode/ | the package: kit paths, design loading, templates, the Magic writers and the guard-ring check |
+| designs/ | specification files |
+| cells/, benches/, layout/ | committed views, copied from build/ by `make views` |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| docs/ | design notes and the review table |
+| tests/ | unit tests, test inputs (tests/cases) and deliberate-fault patches (tests/faults) |
