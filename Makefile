@@ -3,7 +3,7 @@ DESIGN ?= designs/multiplier.toml
 GIMTRIODE = $(PYTHON) -m gimtriode.cli
 STAMP = build/.installed
 
-.PHONY: all setup netlist layout views unchanged test signoff check clean
+.PHONY: all setup netlist layout views unchanged guard-ring test signoff check clean
 
 all: setup netlist layout
 	@echo "built from $(DESIGN):"
@@ -33,6 +33,9 @@ unchanged:
 	@extra=$$(git ls-files --others --exclude-standard -- cells benches layout lef); \
 	  if [ -n "$$extra" ]; then echo "a build step wrote into a committed folder: $$extra"; exit 1; fi
 
+guard-ring: layout
+	$(GIMTRIODE) guard-ring build/gds/triode_quad.gds --cell triode_quad
+
 test: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
@@ -43,6 +46,7 @@ check: setup
 	@bash scripts/timed.sh "render netlists" $(MAKE) --no-print-directory netlist
 	@bash scripts/timed.sh "draw layouts" $(MAKE) --no-print-directory layout
 	@bash scripts/timed.sh "committed files unchanged" $(MAKE) --no-print-directory unchanged
+	@bash scripts/timed.sh "guard-ring check" $(MAKE) --no-print-directory guard-ring
 	@bash scripts/timed.sh "unit tests" $(MAKE) --no-print-directory test
 	@bash scripts/timed.sh "signoff run signoff/multiplier.toml" $(MAKE) --no-print-directory signoff
 	@echo "open items (signoff/pending):"
