@@ -24,6 +24,8 @@ def guard_ring(args):
 
 
 def main(argv=None):
+    from .layout.magic import MagicError
+
     parser = argparse.ArgumentParser(prog="gimtriode")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, action, text in (("netlist", netlist, "render cells and benches into build/"),
@@ -39,7 +41,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.action(args) or 0
-    except (design_file.DesignError, kit.KitError) as error:
+    except (design_file.DesignError, kit.KitError, MagicError) as error:
         print(f"gimtriode: {error}", file=sys.stderr)
         return 2
 
