@@ -29,7 +29,7 @@ at 5 MHz and 10 MHz. No simulation can show this yet, because no conveyor is dra
 
 Rule: the conveyor and the multiplier each get a transient step bench at every corner, with a step on in1 at
 in2,d of -0.3 V, 0 and +0.3 V, that fails unless the outputs settle without sustained ringing. The case stands
-under the open conveyor rows and the transient bench.
+under the open conveyor cell and the transient bench.
 
 The crossing run cannot show the headroom failure
 -------------------------------------------------
@@ -69,4 +69,4 @@ current only for common-source devices, whose open-loop output impedance is high
 
 Rule: the X stage is a common-source push-pull stage inside the follower loop, repeated to Z by its gate
 voltages. The X impedance is budgeted closed-loop, with the X bandwidth and the phase margin at ss_hot, in place
-of an open-loop impedance. The case stands under the open conveyor rows.
+of an open-loop impedance. The case stands under the open conveyor cell.
