@@ -29,6 +29,16 @@ def quad_values(design):
             "w": number(quad.half_w), "l": number(quad.l), "vcm": number(design.vcm), "vc1": number(design.vc1), "dv": "0.02"}
 
 
+def conveyor_values(design, swing=0.15):
+    values = quad_values(design)
+    vcm, vc1 = design.vcm, design.vc1
+    values.update(swing=number(swing), ibias="10u", step="0.1", iext_max="1m", short_limit=number(0.1 * 2 * swing),
+                  y_low=number(vcm - swing - 0.01), y_high=number(vcm + swing + 0.01),
+                  y_min=number(vcm - swing), y_max=number(vcm + swing), gate_high=number(vc1 + swing),
+                  levels=[number(vc1 - swing), number(vc1), number(vc1 + swing)])
+    return values
+
+
 def write(template, values, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
