@@ -2,8 +2,9 @@ PYTHON ?= python3
 DESIGN ?= designs/multiplier.toml
 GIMTRIODE = $(PYTHON) -m gimtriode.cli
 STAMP = build/.installed
+WORKERS ?=
 
-.PHONY: all setup netlist layout views unchanged guard-ring test signoff check clean
+.PHONY: all setup netlist layout views unchanged guard-ring tables test signoff check clean
 
 all: setup netlist layout
 	@echo "built from $(DESIGN):"
@@ -36,6 +37,10 @@ unchanged:
 guard-ring: layout
 	$(GIMTRIODE) guard-ring build/gds/triode_quad.gds --cell triode_quad
 
+# one ngspice run a core found, or WORKERS runs at once
+tables: setup
+	$(GIMTRIODE) tables $(if $(WORKERS),--workers $(WORKERS))
+
 test: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
@@ -47,6 +52,7 @@ check: setup
 	@bash scripts/timed.sh "draw layouts" $(MAKE) --no-print-directory layout
 	@bash scripts/timed.sh "committed files unchanged" $(MAKE) --no-print-directory unchanged
 	@bash scripts/timed.sh "guard-ring check" $(MAKE) --no-print-directory guard-ring
+	@bash scripts/timed.sh "gm/ID tables" $(MAKE) --no-print-directory tables
 	@bash scripts/timed.sh "unit tests" $(MAKE) --no-print-directory test
 	@bash scripts/timed.sh "signoff run signoff/multiplier.toml" $(MAKE) --no-print-directory signoff
 	@echo "open items (signoff/pending):"

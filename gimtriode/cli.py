@@ -2,7 +2,7 @@ import argparse
 import sys
 
 from . import design as design_file
-from . import kit, render
+from . import gmid, kit, render, spice
 
 
 def netlist(args):
@@ -23,6 +23,24 @@ def guard_ring(args):
     return check.run(args.gds, args.cell)
 
 
+def tables(args):
+    gmid.build(args.folder, args.devices, args.processes, args.temps, args.workers,
+               progress=lambda line: print(line, flush=True))
+    built = [gmid.load(device, process, temp, args.folder)
+             for device in args.devices for process in args.processes for temp in args.temps]
+    print()
+    print(gmid.summary(built))
+
+
+def listed(convert):
+    def split(text):
+        try:
+            return tuple(dict.fromkeys(convert(item) for item in text.split(",")))
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"not a comma-separated list: {text!r}") from None
+    return split
+
+
 def main(argv=None):
     from .layout.magic import MagicError
 
@@ -38,10 +56,17 @@ def main(argv=None):
     command.add_argument("gds")
     command.add_argument("--cell", default="triode_quad")
     command.set_defaults(action=guard_ring)
+    command = commands.add_parser("tables", help="sweep the kit devices in ngspice and write the gm/ID tables")
+    command.add_argument("--folder", default=str(gmid.FOLDER))
+    command.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core found)")
+    command.add_argument("--devices", type=listed(str), default=gmid.DEVICES)
+    command.add_argument("--processes", type=listed(str), default=kit.PROCESSES)
+    command.add_argument("--temps", type=listed(int), default=gmid.TEMPERATURES)
+    command.set_defaults(action=tables)
     args = parser.parse_args(argv)
     try:
         return args.action(args) or 0
-    except (design_file.DesignError, kit.KitError, MagicError) as error:
+    except (design_file.DesignError, kit.KitError, MagicError, gmid.GmidError, spice.SpiceError) as error:
         print(f"gimtriode: {error}", file=sys.stderr)
         return 2
 

@@ -1,20 +1,35 @@
 import argparse
+import concurrent.futures
+import dataclasses
 import math
+import os
 import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
+import numpy
+
 from . import kit
 
-# one thread a run, and the compatibility mode that the kit's models are written for
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+# one thread a run, the compatibility mode that the kit's models are written for, and wrdata files with a
+# header of vector names and the scale written once
+SPICEINIT = ("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+             "set wr_vecnames\nset wr_singlescale\n")
+
+# the mismatch sections draw new samples on every start unless ngspice is given a seed
+SEED = 17
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(?:\s+\w+\s*=.*)?\s*$")
 TROUBLE = re.compile(r"\berror\b|could not find|no such vector|no such command|not available or has zero length"
                      r"|\bfailed\b|\baborted\b|\binterrupted\b|\bfatal\b|timestep too small|singular matrix", re.I)
+
+# ngspice goes on to its next homotopy after these, and reports an error of its own if the last one fails
+RECOVERED = re.compile(r"^\s*Warning: (Dynamic gmin|source) stepping failed\s*$", re.I)
 OWN_LIBRARY = re.compile(r"^\s*\.lib\b", re.I | re.M)
+OWN_SEED = re.compile(r"^\s*\.options?\b.*\bseed\s*=", re.I | re.M)
+PLAIN_NAME = re.compile(r"[\w.-]+")
 
 
 class SpiceError(Exception):
@@ -22,10 +37,21 @@ class SpiceError(Exception):
 
 
 class Figures(dict):
-    def __init__(self, values, folder, log):
+    def __init__(self, values, folder, log, vectors=None):
         super().__init__(values)
         self.folder = folder
         self.log = log
+        self.vectors = vectors or {}
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    deck: str
+    name: str
+    corner: str | None = "tt"
+    temp: float | None = None
+    vectors: tuple = ()
+    seed: int | None = None
 
 
 def lib_line(process, mismatch=False):
@@ -50,20 +76,59 @@ def parse(text):
                 figures[match.group(1)] = value
             else:
                 trouble.append(f"{match.group(1)} is not a number: {match.group(2)}")
-        elif TROUBLE.search(line):
+        elif TROUBLE.search(line) and not RECOVERED.match(line):
             trouble.append(line.strip())
     return figures, trouble
 
 
-def run(deck_text, folder, name, corner="tt", temp=None):
+def read_vectors(path):
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise ValueError("it is empty")
+    names = lines[0].split()
+    if not names or all(is_number(name) for name in names):
+        raise ValueError("it has no header line of vector names")
+    if len(set(names)) != len(names):
+        raise ValueError("a vector name stands twice in its header")
+    rows = [line for line in lines[1:] if line.strip()]
+    if not rows:
+        raise ValueError("it holds no rows")
+    try:
+        values = numpy.loadtxt(rows, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"a line is not a row of numbers ({error})") from None
+    if values.shape[1] != len(names):
+        raise ValueError(f"it names {len(names)} vectors but holds {values.shape[1]} columns")
+    if not numpy.isfinite(values).all():
+        raise ValueError("it holds a value that is not a number")
+    return {name: values[:, column] for column, name in enumerate(names)}
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def run(deck_text, folder, name, corner="tt", temp=None, vectors=(), seed=None):
     at = "no corner" if corner is None else corner
     if temp is not None:
         at += f", {temp:g} C"
     where = f"deck {name} at {at}"
-    if not re.fullmatch(r"[\w.-]+", name):
+    if not PLAIN_NAME.fullmatch(name):
         raise SpiceError(f"{where}: a run name is a plain file name, got {name!r}")
+    for vector_file in vectors:
+        if not PLAIN_NAME.fullmatch(vector_file) or vector_file in (f"{name}.sp", f"{name}.log", ".spiceinit"):
+            raise SpiceError(f"{where}: a vector file is a plain file name of its own, got {vector_file!r}")
     if OWN_LIBRARY.search(deck_text):
         raise SpiceError(f"{where}: the deck holds a .lib line of its own, the models come from the corner")
+    # ngspice draws new samples on every start for a seed of 0, as it does for none
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise SpiceError(f"{where}: a seed is a whole number of at least 1, got {seed!r}")
+    if seed is not None and OWN_SEED.search(deck_text):
+        raise SpiceError(f"{where}: the deck sets a seed of its own and the run gives another")
     if corner is None:
         header = ""
     else:
@@ -73,6 +138,10 @@ def run(deck_text, folder, name, corner="tt", temp=None):
             raise SpiceError(f"{where}: {error}") from None
     if temp is not None:
         header += f".temp {temp:g}\n"
+    if seed is None and corner is not None and corner.endswith("_mm") and not OWN_SEED.search(deck_text):
+        seed = SEED
+    if seed is not None:
+        header += f".option seed={seed}\n"
 
     # a fresh folder for every run, even for a repeated name
     Path(folder).mkdir(parents=True, exist_ok=True)
@@ -99,7 +168,45 @@ def run(deck_text, folder, name, corner="tt", temp=None):
         raise SpiceError(f"{where}: {trouble[0]}")
     if not figures:
         raise SpiceError(f"{where}: the deck printed no 'name = value' line")
-    return Figures(figures, home, log)
+    read = {}
+    for vector_file in vectors:
+        path = home / vector_file
+        if not path.is_file():
+            raise SpiceError(f"{where}: the deck wrote no vector file {vector_file}")
+        try:
+            read[vector_file] = read_vectors(path)
+        except ValueError as error:
+            raise SpiceError(f"{where}: vector file {vector_file} cannot be read, {error}") from None
+    return Figures(figures, home, log, read)
+
+
+def cores():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def worker_count(workers=None):
+    if workers is None:
+        return cores()
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise SpiceError(f"the worker count must be a whole number of at least 1, got {workers!r}")
+    return workers
+
+
+def pool(runs, folder, workers=None):
+    runs = list(runs)
+    count = min(worker_count(workers), max(len(runs), 1))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=count) as executor:
+        futures = {executor.submit(run, item.deck, folder, item.name, item.corner, item.temp, item.vectors,
+                                   item.seed): item for item in runs}
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                yield futures[future], future.result()
+        finally:
+            for future in futures:
+                future.cancel()
 
 
 def main(argv=None):

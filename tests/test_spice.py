@@ -168,6 +168,19 @@ def test_parse_keeps_figures_named_like_errors_and_drops_tool_statistics():
     assert trouble == []
 
 
+def test_parse_passes_a_homotopy_that_ngspice_recovered_from():
+    figures, trouble = spice.parse("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                                   "Note: True gmin stepping completed\ng_us = 1\n")
+    assert figures == {"g_us": 1.0}
+    assert trouble == []
+
+
+def test_parse_reports_an_operating_point_that_was_not_found():
+    figures, trouble = spice.parse("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+                                   "doAnalyses: iteration limit reached\nrun simulation(s) aborted\n")
+    assert trouble == ["run simulation(s) aborted"]
+
+
 def test_parse_reports_error_lines():
     figures, trouble = spice.parse("g_us = 1\nError: no such vector v(x)\n")
     assert figures == {"g_us": 1.0}
@@ -184,3 +197,180 @@ def test_command_line_prints_figures(tmp_path, capsys):
 def test_command_line_fails_for_a_missing_deck(tmp_path, capsys):
     assert spice.main([str(tmp_path / "absent.sp"), "--folder", str(tmp_path)]) == 1
     assert "absent.sp" in capsys.readouterr().err
+
+
+VECTORS = """divider vectors
+v1 a 0 1
+r1 a b 1k
+r2 b 0 3k
+.control
+dc v1 0 1 0.25
+wrdata divider.txt v(b) i(v1)
+let points = length(v(b))
+print points
+.endc
+.end
+"""
+
+
+def test_vectors_the_deck_writes_are_read_by_name(tmp_path):
+    figures = spice.run(VECTORS, tmp_path, "divider", corner=None, vectors=("divider.txt",))
+    columns = figures.vectors["divider.txt"]
+    assert list(columns) == ["v-sweep", "v(b)", "i(v1)"]
+    assert columns["v-sweep"] == pytest.approx([0, 0.25, 0.5, 0.75, 1])
+    assert columns["v(b)"] == pytest.approx(0.75 * columns["v-sweep"])
+    assert figures["points"] == 5
+
+
+def test_vector_file_the_deck_never_wrote_raises(tmp_path):
+    with pytest.raises(spice.SpiceError, match=r"divider.sp at no corner \(log .*divider.log\): the deck wrote no "
+                                               r"vector file other.txt"):
+        spice.run(VECTORS, tmp_path, "divider", corner=None, vectors=("divider.txt", "other.txt"))
+
+
+def test_vector_of_an_unknown_node_raises(tmp_path):
+    deck = VECTORS.replace("wrdata divider.txt v(b)", "wrdata divider.txt v(nowhere)")
+    with pytest.raises(spice.SpiceError, match="nowhere"):
+        spice.run(deck, tmp_path, "divider", corner=None, vectors=("divider.txt",))
+
+
+@pytest.mark.parametrize("name", ["", "../divider.txt", "divider.sp", "divider.log", ".spiceinit"])
+def test_vector_file_with_a_garbled_name_raises(tmp_path, name):
+    with pytest.raises(spice.SpiceError, match="plain file name of its own"):
+        spice.run(VECTORS, tmp_path, "divider", corner=None, vectors=(name,))
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "it is empty"),
+    ("1 2\n3 4\n", "no header line of vector names"),
+    ("v-sweep v(b)\n", "it holds no rows"),
+    ("v-sweep v(b)\n0 0\n1\n", "not a row of numbers"),
+    ("v-sweep v(b)\n0 0\n1 x\n", "not a row of numbers"),
+    ("v-sweep v(b) v(c)\n0 0\n1 1\n", "names 3 vectors but holds 2 columns"),
+    ("v-sweep v(b)\n0 0\n1 nan\n", "not a number"),
+    ("v-sweep v(b) v(b)\n0 0 0\n", "stands twice"),
+])
+def test_garbled_vector_file_raises(tmp_path, text, reason):
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=reason):
+        spice.read_vectors(path)
+
+
+def test_garbled_vector_file_names_the_deck_and_log(tmp_path, monkeypatch):
+    def garbled(path):
+        raise ValueError("a line is not a row of numbers")
+    monkeypatch.setattr(spice, "read_vectors", garbled)
+    with pytest.raises(spice.SpiceError, match=r"divider.sp at no corner \(log .*divider.log\): vector file "
+                                               r"divider.txt cannot be read, a line is not a row of numbers"):
+        spice.run(VECTORS, tmp_path, "divider", corner=None, vectors=("divider.txt",))
+
+
+MISMATCH = """lvt threshold shift
+vg g 0 1.45
+vd d 0 0.36
+xm d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+.control
+op
+let shift_mv = @m.xm.msky130_fd_pr__nfet_01v8_lvt[delvto] * 1000
+print shift_mv
+.endc
+.end
+"""
+
+
+def test_mismatch_corner_gets_the_fixed_seed(tmp_path):
+    first = spice.run(MISMATCH, tmp_path, "shift", "tt_mm", temp=27)
+    second = spice.run(MISMATCH, tmp_path, "shift", "tt_mm", temp=27)
+    assert f".option seed={spice.SEED}" in (first.folder / "shift.sp").read_text().splitlines()
+    assert first == second
+    assert first["shift_mv"] != 0
+
+
+def test_another_seed_draws_another_sample(tmp_path):
+    first = spice.run(MISMATCH, tmp_path, "shift", "tt_mm", temp=27)
+    other = spice.run(MISMATCH, tmp_path, "shift", "tt_mm", temp=27, seed=spice.SEED + 1)
+    assert first["shift_mv"] != other["shift_mv"]
+
+
+def test_deck_with_its_own_seed_keeps_it(tmp_path):
+    deck = MISMATCH.replace("vg g 0 1.45", ".option seed=21\nvg g 0 1.45")
+    figures = spice.run(deck, tmp_path, "shift", "tt_mm", temp=27)
+    assert not any(line.startswith(".option seed=17") for line in (figures.folder / "shift.sp").read_text().splitlines())
+
+
+def test_deck_with_its_own_seed_and_a_seed_of_the_run_raises(tmp_path):
+    deck = MISMATCH.replace("vg g 0 1.45", ".options seed=21\nvg g 0 1.45")
+    with pytest.raises(spice.SpiceError, match="seed of its own"):
+        spice.run(deck, tmp_path, "shift", "tt_mm", temp=27, seed=5)
+
+
+@pytest.mark.parametrize("seed", [0, -3, 2.5, True, "17"])
+def test_seed_that_is_no_whole_positive_number_raises(tmp_path, seed):
+    with pytest.raises(spice.SpiceError, match="a seed is a whole number of at least 1"):
+        spice.run(MISMATCH, tmp_path, "shift", "tt_mm", temp=27, seed=seed)
+
+
+def test_typical_corner_gets_no_seed(tmp_path):
+    figures = spice.run(DIVIDER, tmp_path, "divider", "tt")
+    assert "seed" not in (figures.folder / "divider.sp").read_text()
+
+
+def test_pool_runs_every_deck_in_a_folder_of_its_own(tmp_path):
+    runs = [spice.Run(DIVIDER, "divider", None), spice.Run(DIVIDER, "divider", None),
+            spice.Run(SWEEP, "sweep", None)]
+    done = list(spice.pool(runs, tmp_path, workers=2))
+    assert sorted(id(run) for run, figures in done) == sorted(id(run) for run in runs)
+    folders = [figures.folder for run, figures in done]
+    assert len(set(folders)) == 3
+    assert all(folder.parent == tmp_path and (folder / ".spiceinit").is_file() for folder in folders)
+    for run, figures in done:
+        assert figures == ({"vb_half": pytest.approx(0.375)} if run.name == "sweep" else {"vb_mv": pytest.approx(750)})
+
+
+@pytest.mark.parametrize("broken, reason", [
+    (DIVIDER.replace("r2 b 0 3k", "x2 b 0 no_such_cell"), "exited with 1"),
+    (SWEEP.replace(".end", ".meas dc never when v(b)=5\n.end"), "never"),
+    (DIVIDER.replace("print vb_mv\n", ""), "printed no"),
+])
+def test_pool_raises_for_a_broken_deck_among_good_ones(tmp_path, broken, reason):
+    runs = [spice.Run(DIVIDER, "good", None), spice.Run(broken, "broken", None), spice.Run(SWEEP, "sweep", None)]
+    with pytest.raises(spice.SpiceError, match=reason) as raised:
+        list(spice.pool(runs, tmp_path, workers=2))
+    assert "broken.sp at no corner" in str(raised.value) and "broken.log" in str(raised.value)
+
+
+def test_pool_of_one_worker_runs_one_deck_at_a_time(tmp_path, monkeypatch):
+    running, most = [], []
+    original = spice.run
+
+    def counted(*arguments):
+        running.append(1)
+        most.append(len(running))
+        try:
+            return original(*arguments)
+        finally:
+            running.pop()
+    monkeypatch.setattr(spice, "run", counted)
+    done = list(spice.pool([spice.Run(DIVIDER, f"divider{n}", None) for n in range(3)], tmp_path, workers=1))
+    assert len(done) == 3 and max(most) == 1
+
+
+def test_pool_of_no_runs_yields_nothing(tmp_path):
+    assert list(spice.pool([], tmp_path, workers=2)) == []
+
+
+@pytest.mark.parametrize("workers, expected", [(1, 1), (3, 3)])
+def test_worker_count_by_number(workers, expected):
+    assert spice.worker_count(workers) == expected
+
+
+def test_worker_count_defaults_to_the_cores_found(monkeypatch):
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
+    assert spice.worker_count() == 2
+
+
+@pytest.mark.parametrize("workers", [0, -1, 1.5, True, "2"])
+def test_worker_count_that_is_no_whole_positive_number_raises(workers):
+    with pytest.raises(spice.SpiceError, match="worker count must be a whole number of at least 1"):
+        spice.worker_count(workers)

@@ -26,6 +26,10 @@ lists what it built under build/. `make check` is what CI runs (.ci/run).
 Generators write only into build/. The committed views in cells/, benches/ and layout/ change only through
 `make views`, and the sign-off holds each of them equal to a fresh build.
 
+`gimtriode tables` writes the gm/ID tables of the three devices to build/gmid. Timed as a whole process over 2 runs
+on this machine of 8 cores, `python3 -m gimtriode.cli tables --workers 2` took a median of 182 s of wall time
+(174 s to 191 s).
+
 ## Tools the project needs
 
 The machine must carry ngspice, Magic, Netgen, KLayout (with its Python module), the sky130A kit under
