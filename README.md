@@ -18,6 +18,7 @@ lists what it built under build/. `make check` is what CI runs (.ci/run).
 
 | Command | Result |
 |---|---|
+| `gimtriode tables` | gm/ID tables of nfet_01v8, pfet_01v8 and nfet_01v8_lvt at five processes and three temperatures in build/gmid |
 | `gimtriode netlist designs/multiplier.toml` | build/cells/*.spice and build/benches/*.sp from the templates |
 | `gimtriode layout designs/multiplier.toml` | build/layout/*.tcl, then build/mag and build/gds through Magic |
 | `gimtriode guard-ring build/gds/triode_quad.gds` | the guard-ring check of the quad's GDS |
@@ -26,7 +27,7 @@ lists what it built under build/. `make check` is what CI runs (.ci/run).
 Generators write only into build/. The committed views in cells/, benches/ and layout/ change only through
 `make views`, and the sign-off holds each of them equal to a fresh build.
 
-`gimtriode tables` writes the gm/ID tables of the three devices to build/gmid. Timed as a whole process over 2 runs
+The tables take the longest of these steps. Timed as a whole process over 2 runs
 on this machine of 8 cores, `python3 -m gimtriode.cli tables --workers 2` took a median of 182 s of wall time
 (174 s to 191 s).
 
