@@ -95,3 +95,16 @@ def test_stage_that_never_runs_short_has_no_peak_figure(parts):
 def test_missing_conveyor_fails(parts):
     with pytest.raises(spice.SpiceError):
         measure(parts, "missing", cell_text="* no conveyor here\n")
+
+
+@pytest.mark.parametrize("offset, expected", [("1m", 1.0), ("-0.5m", -0.5)])
+def test_offset_bench_reads_the_x_differential_offset(parts, offset, expected):
+    folder, quad, _ = parts
+    loaded = design.load(ROOT / "designs" / "multiplier.toml")
+    bench = render.write("conveyor_offset.sp.j2", render.conveyor_values(loaded), folder / "conveyor_offset.sp")
+    cell = folder / f"offset_{expected}.spice"
+    cell.write_text(STAND_IN.replace(DEFAULTS, DEFAULTS + f" os={offset}"))
+    title, _, body = bench.read_text().partition("\n")
+    deck = f"{title}\n.param vdd=1.8\n.include {quad}\n.include {cell}\n{body}"
+    figures = spice.run(deck, folder / "runs", f"offset_{abs(expected)}", "tt", temp=27)
+    assert figures["offset_mv"] == pytest.approx(expected, abs=0.01)
