@@ -3,287 +3,287 @@ drc off
 load triode_quad
 
 # ndiff
-box values 0.000um 0.000um 4.000um 10.620um
+box values 0.000um 0.000um 1.950um 13.620um
 paint ndiff
-box values 5.000um 0.000um 9.000um 10.620um
+box values 2.950um 0.000um 4.900um 13.620um
 paint ndiff
-box values 10.000um 0.000um 14.000um 10.620um
+box values 5.900um 0.000um 7.850um 13.620um
 paint ndiff
-box values 15.000um 0.000um 19.000um 10.620um
+box values 8.850um 0.000um 10.800um 13.620um
 paint ndiff
-box values 20.000um 0.000um 24.000um 10.620um
+box values 11.800um 0.000um 13.750um 13.620um
 paint ndiff
-box values 25.000um 0.000um 29.000um 10.620um
+box values 14.750um 0.000um 16.700um 13.620um
 paint ndiff
 
 # psd
-box values -0.910um -2.860um 30.360um -2.450um
+box values -0.910um -2.860um 18.060um -2.450um
 paint psd
-box values -0.910um 13.070um 30.360um 13.480um
+box values -0.910um 16.070um 18.060um 16.480um
 paint psd
-box values -0.910um -2.450um -0.500um 13.070um
+box values -0.910um -2.450um -0.500um 16.070um
 paint psd
-box values 29.950um -2.450um 30.360um 13.070um
+box values 17.650um -2.450um 18.060um 16.070um
 paint psd
 
 # poly
-box values -0.150um 0.310um 4.600um 10.310um
+box values -0.150um 0.310um 2.550um 13.310um
 paint poly
-box values 4.850um 0.310um 9.600um 10.310um
+box values 2.800um 0.310um 5.500um 13.310um
 paint poly
-box values 9.850um 0.310um 14.600um 10.310um
+box values 5.750um 0.310um 8.450um 13.310um
 paint poly
-box values 14.850um 0.310um 19.600um 10.310um
+box values 8.700um 0.310um 11.400um 13.310um
 paint poly
-box values 19.850um 0.310um 24.600um 10.310um
+box values 11.650um 0.310um 14.350um 13.310um
 paint poly
-box values 24.850um 0.310um 29.600um 10.310um
+box values 14.600um 0.310um 17.300um 13.310um
 paint poly
 
 # nfetlvt
-box values 0.000um 0.310um 4.000um 10.310um
+box values 0.000um 0.310um 1.950um 13.310um
 paint nfetlvt
-box values 5.000um 0.310um 9.000um 10.310um
+box values 2.950um 0.310um 4.900um 13.310um
 paint nfetlvt
-box values 10.000um 0.310um 14.000um 10.310um
+box values 5.900um 0.310um 7.850um 13.310um
 paint nfetlvt
-box values 15.000um 0.310um 19.000um 10.310um
+box values 8.850um 0.310um 10.800um 13.310um
 paint nfetlvt
-box values 20.000um 0.310um 24.000um 10.310um
+box values 11.800um 0.310um 13.750um 13.310um
 paint nfetlvt
-box values 25.000um 0.310um 29.000um 10.310um
+box values 14.750um 0.310um 16.700um 13.310um
 paint nfetlvt
 
 # li
-box values 4.350um 0.330um 4.520um 10.290um
+box values 2.300um 0.330um 2.470um 13.290um
 paint li
-box values -0.020um 10.390um 4.020um 10.560um
+box values -0.020um 13.390um 1.970um 13.560um
 paint li
-box values -0.020um 0.060um 4.020um 0.230um
+box values -0.020um 0.060um 1.970um 0.230um
 paint li
-box values 9.350um 0.330um 9.520um 10.290um
+box values 5.250um 0.330um 5.420um 13.290um
 paint li
-box values 4.980um 10.390um 9.020um 10.560um
+box values 2.930um 13.390um 4.920um 13.560um
 paint li
-box values 4.980um 0.060um 9.020um 0.230um
+box values 2.930um 0.060um 4.920um 0.230um
 paint li
-box values 14.350um 0.330um 14.520um 10.290um
+box values 8.200um 0.330um 8.370um 13.290um
 paint li
-box values 9.980um 10.390um 14.020um 10.560um
+box values 5.880um 13.390um 7.870um 13.560um
 paint li
-box values 9.980um 0.060um 14.020um 0.230um
+box values 5.880um 0.060um 7.870um 0.230um
 paint li
-box values 19.350um 0.330um 19.520um 10.290um
+box values 11.150um 0.330um 11.320um 13.290um
 paint li
-box values 14.980um 10.390um 19.020um 10.560um
+box values 8.830um 13.390um 10.820um 13.560um
 paint li
-box values 14.980um 0.060um 19.020um 0.230um
+box values 8.830um 0.060um 10.820um 0.230um
 paint li
-box values 24.350um 0.330um 24.520um 10.290um
+box values 14.100um 0.330um 14.270um 13.290um
 paint li
-box values 19.980um 10.390um 24.020um 10.560um
+box values 11.780um 13.390um 13.770um 13.560um
 paint li
-box values 19.980um 0.060um 24.020um 0.230um
+box values 11.780um 0.060um 13.770um 0.230um
 paint li
-box values 29.350um 0.330um 29.520um 10.290um
+box values 17.050um 0.330um 17.220um 13.290um
 paint li
-box values 24.980um 10.390um 29.020um 10.560um
+box values 14.730um 13.390um 16.720um 13.560um
 paint li
-box values 24.980um 0.060um 29.020um 0.230um
+box values 14.730um 0.060um 16.720um 0.230um
 paint li
-box values -0.910um -2.860um 30.360um -2.450um
+box values -0.910um -2.860um 18.060um -2.450um
 paint li
-box values -0.910um 13.070um 30.360um 13.480um
+box values -0.910um 16.070um 18.060um 16.480um
 paint li
-box values -0.910um -2.450um -0.500um 13.070um
+box values -0.910um -2.450um -0.500um 16.070um
 paint li
-box values 29.950um -2.450um 30.360um 13.070um
+box values 17.650um -2.450um 18.060um 16.070um
 paint li
 
 # met1
-box values 4.290um 0.350um 4.580um 13.480um
+box values 2.240um 0.350um 2.530um 16.480um
 paint met1
-box values 0.000um 10.360um 4.000um 13.480um
+box values 0.000um 13.360um 1.950um 16.480um
 paint met1
-box values 0.000um -2.860um 4.000um 0.260um
+box values 0.000um -2.860um 1.950um 0.260um
 paint met1
-box values 9.290um 0.350um 9.580um 12.720um
+box values 5.190um 0.350um 5.480um 15.720um
 paint met1
-box values 5.000um 10.360um 9.000um 11.320um
+box values 2.950um 13.360um 4.900um 14.320um
 paint met1
-box values 5.000um -0.700um 9.000um 0.260um
+box values 2.950um -0.700um 4.900um 0.260um
 paint met1
-box values 14.290um -2.100um 14.580um 10.270um
+box values 8.140um -2.100um 8.430um 13.270um
 paint met1
-box values 10.000um 10.360um 14.000um 12.020um
+box values 5.900um 13.360um 7.850um 15.020um
 paint met1
-box values 10.000um -1.400um 14.000um 0.260um
+box values 5.900um -1.400um 7.850um 0.260um
 paint met1
-box values 19.290um -2.100um 19.580um 10.270um
+box values 11.090um -2.100um 11.380um 13.270um
 paint met1
-box values 15.000um 10.360um 19.000um 12.020um
+box values 8.850um 13.360um 10.800um 15.020um
 paint met1
-box values 15.000um -1.400um 19.000um 0.260um
+box values 8.850um -1.400um 10.800um 0.260um
 paint met1
-box values 24.290um 0.350um 24.580um 12.720um
+box values 14.040um 0.350um 14.330um 15.720um
 paint met1
-box values 20.000um 10.360um 24.000um 11.320um
+box values 11.800um 13.360um 13.750um 14.320um
 paint met1
-box values 20.000um -0.700um 24.000um 0.260um
+box values 11.800um -0.700um 13.750um 0.260um
 paint met1
-box values 29.290um 0.350um 29.580um 13.480um
+box values 16.990um 0.350um 17.280um 16.480um
 paint met1
-box values 25.000um 10.360um 29.000um 13.480um
+box values 14.750um 13.360um 16.700um 16.480um
 paint met1
-box values 25.000um -2.860um 29.000um 0.260um
+box values 14.750um -2.860um 16.700um 0.260um
 paint met1
-box values -0.910um -2.860um 30.360um -2.450um
+box values -0.910um -2.860um 18.060um -2.450um
 paint met1
-box values -0.910um 13.070um 30.360um 13.480um
+box values -0.910um 16.070um 18.060um 16.480um
 paint met1
-box values -0.910um -2.450um -0.500um 13.070um
+box values -0.910um -2.450um -0.500um 16.070um
 paint met1
-box values 29.950um -2.450um 30.360um 13.070um
+box values 17.650um -2.450um 18.060um 16.070um
 paint met1
 
 # met2
-box values -0.910um 10.920um 30.360um 11.320um
+box values -0.910um 13.920um 18.060um 14.320um
 paint met2
-box values -0.910um 11.620um 30.360um 12.020um
+box values -0.910um 14.620um 18.060um 15.020um
 paint met2
-box values -0.910um 12.320um 30.360um 12.720um
+box values -0.910um 15.320um 18.060um 15.720um
 paint met2
-box values -0.910um -0.700um 30.360um -0.300um
+box values -0.910um -0.700um 18.060um -0.300um
 paint met2
-box values -0.910um -1.400um 30.360um -1.000um
+box values -0.910um -1.400um 18.060um -1.000um
 paint met2
-box values -0.910um -2.100um 30.360um -1.700um
+box values -0.910um -2.100um 18.060um -1.700um
 paint met2
 
 # ndc
-box values 0.060um 10.390um 3.940um 10.560um
+box values 0.060um 13.390um 1.890um 13.560um
 paint ndc
-box values 0.060um 0.060um 3.940um 0.230um
+box values 0.060um 0.060um 1.890um 0.230um
 paint ndc
-box values 5.060um 10.390um 8.940um 10.560um
+box values 3.010um 13.390um 4.840um 13.560um
 paint ndc
-box values 5.060um 0.060um 8.940um 0.230um
+box values 3.010um 0.060um 4.840um 0.230um
 paint ndc
-box values 10.060um 10.390um 13.940um 10.560um
+box values 5.960um 13.390um 7.790um 13.560um
 paint ndc
-box values 10.060um 0.060um 13.940um 0.230um
+box values 5.960um 0.060um 7.790um 0.230um
 paint ndc
-box values 15.060um 10.390um 18.940um 10.560um
+box values 8.910um 13.390um 10.740um 13.560um
 paint ndc
-box values 15.060um 0.060um 18.940um 0.230um
+box values 8.910um 0.060um 10.740um 0.230um
 paint ndc
-box values 20.060um 10.390um 23.940um 10.560um
+box values 11.860um 13.390um 13.690um 13.560um
 paint ndc
-box values 20.060um 0.060um 23.940um 0.230um
+box values 11.860um 0.060um 13.690um 0.230um
 paint ndc
-box values 25.060um 10.390um 28.940um 10.560um
+box values 14.810um 13.390um 16.640um 13.560um
 paint ndc
-box values 25.060um 0.060um 28.940um 0.230um
+box values 14.810um 0.060um 16.640um 0.230um
 paint ndc
 
 # pc
-box values 4.350um 0.410um 4.520um 10.210um
+box values 2.300um 0.410um 2.470um 13.210um
 paint pc
-box values 9.350um 0.410um 9.520um 10.210um
+box values 5.250um 0.410um 5.420um 13.210um
 paint pc
-box values 14.350um 0.410um 14.520um 10.210um
+box values 8.200um 0.410um 8.370um 13.210um
 paint pc
-box values 19.350um 0.410um 19.520um 10.210um
+box values 11.150um 0.410um 11.320um 13.210um
 paint pc
-box values 24.350um 0.410um 24.520um 10.210um
+box values 14.100um 0.410um 14.270um 13.210um
 paint pc
-box values 29.350um 0.410um 29.520um 10.210um
+box values 17.050um 0.410um 17.220um 13.210um
 paint pc
 
 # psc
-box values -0.790um -2.740um 30.240um -2.570um
+box values -0.790um -2.740um 17.940um -2.570um
 paint psc
-box values -0.790um 13.190um 30.240um 13.360um
+box values -0.790um 16.190um 17.940um 16.360um
 paint psc
-box values -0.790um -2.740um -0.620um 13.360um
+box values -0.790um -2.740um -0.620um 16.360um
 paint psc
-box values 30.070um -2.740um 30.240um 13.360um
+box values 17.770um -2.740um 17.940um 16.360um
 paint psc
 
 # mcon
-box values 4.350um 0.410um 4.520um 10.210um
+box values 2.300um 0.410um 2.470um 13.210um
 paint mcon
-box values 0.060um 10.390um 3.940um 10.560um
+box values 0.060um 13.390um 1.890um 13.560um
 paint mcon
-box values 0.060um 0.060um 3.940um 0.230um
+box values 0.060um 0.060um 1.890um 0.230um
 paint mcon
-box values 9.350um 0.410um 9.520um 10.210um
+box values 5.250um 0.410um 5.420um 13.210um
 paint mcon
-box values 5.060um 10.390um 8.940um 10.560um
+box values 3.010um 13.390um 4.840um 13.560um
 paint mcon
-box values 5.060um 0.060um 8.940um 0.230um
+box values 3.010um 0.060um 4.840um 0.230um
 paint mcon
-box values 14.350um 0.410um 14.520um 10.210um
+box values 8.200um 0.410um 8.370um 13.210um
 paint mcon
-box values 10.060um 10.390um 13.940um 10.560um
+box values 5.960um 13.390um 7.790um 13.560um
 paint mcon
-box values 10.060um 0.060um 13.940um 0.230um
+box values 5.960um 0.060um 7.790um 0.230um
 paint mcon
-box values 19.350um 0.410um 19.520um 10.210um
+box values 11.150um 0.410um 11.320um 13.210um
 paint mcon
-box values 15.060um 10.390um 18.940um 10.560um
+box values 8.910um 13.390um 10.740um 13.560um
 paint mcon
-box values 15.060um 0.060um 18.940um 0.230um
+box values 8.910um 0.060um 10.740um 0.230um
 paint mcon
-box values 24.350um 0.410um 24.520um 10.210um
+box values 14.100um 0.410um 14.270um 13.210um
 paint mcon
-box values 20.060um 10.390um 23.940um 10.560um
+box values 11.860um 13.390um 13.690um 13.560um
 paint mcon
-box values 20.060um 0.060um 23.940um 0.230um
+box values 11.860um 0.060um 13.690um 0.230um
 paint mcon
-box values 29.350um 0.410um 29.520um 10.210um
+box values 17.050um 0.410um 17.220um 13.210um
 paint mcon
-box values 25.060um 10.390um 28.940um 10.560um
+box values 14.810um 13.390um 16.640um 13.560um
 paint mcon
-box values 25.060um 0.060um 28.940um 0.230um
+box values 14.810um 0.060um 16.640um 0.230um
 paint mcon
-box values -0.790um -2.740um 30.240um -2.570um
+box values -0.790um -2.740um 17.940um -2.570um
 paint mcon
-box values -0.790um 13.190um 30.240um 13.360um
+box values -0.790um 16.190um 17.940um 16.360um
 paint mcon
-box values -0.790um -2.740um -0.620um 13.360um
+box values -0.790um -2.740um -0.620um 16.360um
 paint mcon
-box values 30.070um -2.740um 30.240um 13.360um
+box values 17.770um -2.740um 17.940um 16.360um
 paint mcon
 
 # via1
-box values 9.305um 12.390um 9.565um 12.650um
+box values 5.205um 15.390um 5.465um 15.650um
 paint via1
-box values 5.030um 10.990um 8.970um 11.250um
+box values 2.980um 13.990um 4.870um 14.250um
 paint via1
-box values 5.030um -0.630um 8.970um -0.370um
+box values 2.980um -0.630um 4.870um -0.370um
 paint via1
-box values 14.305um -2.030um 14.565um -1.770um
+box values 8.155um -2.030um 8.415um -1.770um
 paint via1
-box values 10.030um 11.690um 13.970um 11.950um
+box values 5.930um 14.690um 7.820um 14.950um
 paint via1
-box values 10.030um -1.330um 13.970um -1.070um
+box values 5.930um -1.330um 7.820um -1.070um
 paint via1
-box values 19.305um -2.030um 19.565um -1.770um
+box values 11.105um -2.030um 11.365um -1.770um
 paint via1
-box values 15.030um 11.690um 18.970um 11.950um
+box values 8.880um 14.690um 10.770um 14.950um
 paint via1
-box values 15.030um -1.330um 18.970um -1.070um
+box values 8.880um -1.330um 10.770um -1.070um
 paint via1
-box values 24.305um 12.390um 24.565um 12.650um
+box values 14.055um 15.390um 14.315um 15.650um
 paint via1
-box values 20.030um 10.990um 23.970um 11.250um
+box values 11.830um 13.990um 13.720um 14.250um
 paint via1
-box values 20.030um -0.630um 23.970um -0.370um
+box values 11.830um -0.630um 13.720um -0.370um
 paint via1
 
 # ports
-box values -0.910um 12.320um -0.510um 12.720um
+box values -0.910um 15.320um -0.510um 15.720um
 label g1 c met2
 port make 1
 port use signal
@@ -293,7 +293,7 @@ label g1p c met2
 port make 2
 port use signal
 port class inout
-box values -0.910um 10.920um -0.510um 11.320um
+box values -0.910um 13.920um -0.510um 14.320um
 label xpa c met2
 port make 3
 port use signal
@@ -303,7 +303,7 @@ label xna c met2
 port make 4
 port use signal
 port class inout
-box values -0.910um 11.620um -0.510um 12.020um
+box values -0.910um 14.620um -0.510um 15.020um
 label xpb c met2
 port make 5
 port use signal

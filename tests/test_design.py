@@ -23,8 +23,8 @@ def test_default_design_loads():
 
 
 @pytest.mark.parametrize("change, message", [
-    (("w = 8.0", "w = 0.82"), "W = 0.41 um is under the kit's minimum"),
-    (("l = 10.0", "l = 0.14"), "L = 0.14 um is under the kit's minimum"),
+    (("w = 3.9", "w = 0.82"), "W = 0.41 um is under the kit's minimum"),
+    (("l = 13.0", "l = 0.14"), "L = 0.14 um is under the kit's minimum"),
     (("halves = 2", "halves = 3"), "halves must be 2"),
     (("device = \"nfet_01v8_lvt\"", "device = \"nfet_5v0\""), "unknown device 'nfet_5v0'"),
     (("vcm = 0.35", "vcm = 1.5"), "0 < vcm < vc1"),

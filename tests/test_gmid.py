@@ -446,7 +446,7 @@ def test_deck_sweeps_every_length_with_its_own_ammeter():
     text = gmid.deck("pfet_01v8")
     assert text.splitlines()[0] == "gm/ID sweeps of sky130_fd_pr__pfet_01v8 at W = 4 um"
     devices = [line.split() for line in text.splitlines() if line.startswith("xl")]
-    assert [d[7] for d in devices] == ["l=0.15", "l=0.25", "l=0.5", "l=1", "l=2", "l=4", "l=8", "l=10", "l=12"]
+    assert [d[7] for d in devices] == ["l=0.15", "l=0.25", "l=0.5", "l=1", "l=2", "l=4", "l=8", "l=10", "l=12", "l=13"]
     assert all(d[1:5] == [f"dl{i}", "g", "s", "b"] and d[6] == "w=4" for i, d in enumerate(devices))
     assert all(f"vl{i} d dl{i} 0" in text.splitlines() for i in range(len(devices)))
     assert "dc vg 0 -1.8 -0.025 vd 0 -1.8 -0.05" in text

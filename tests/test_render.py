@@ -20,7 +20,7 @@ def test_quad_schematic_follows_the_design(built):
     assert ".subckt triode_quad g1 g1p xpa xna xpb xnb vss" in text
     devices = [line.split() for line in text.splitlines() if line.startswith("x")]
     assert [d[0] for d in devices] == ["xdum0", "xm1a", "xm1pa", "xm1pb", "xm1b", "xdum1"]
-    assert all(d[5:] == ["sky130_fd_pr__nfet_01v8_lvt", "w=4", "l=10"] for d in devices)
+    assert all(d[5:] == ["sky130_fd_pr__nfet_01v8_lvt", "w=1.95", "l=13"] for d in devices)
     assert [d[1:5] for d in devices if d[0] in ("xm1a", "xm1b")] == [["xpa", "g1", "xna", "vss"]] * 2
     assert [d[1:5] for d in devices if d[0] in ("xm1pa", "xm1pb")] == [["xpb", "g1p", "xnb", "vss"]] * 2
 
