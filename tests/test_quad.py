@@ -8,9 +8,9 @@ from gimtriode import render, spice
 
 DESIGN = Path(__file__).resolve().parent.parent / "designs" / "multiplier.toml"
 
-# triode parameters of nfet_01v8_lvt at tt, 27 C, Vsb = vcm (tests/cases/quad_hand.sp)
-KP = 247.6e-6
-VTN = 0.4573
+# triode parameters of a 1.95 um by 13 um half at tt, 27 C, Vsb = vcm (tests/cases/quad_hand.sp)
+KP = 237.9e-6
+VTN = 0.4643
 
 TOLERANCE = 0.10
 
@@ -67,7 +67,7 @@ def test_comparison_fails_for_half_the_conductance(bench, hand):
 
 def test_comparison_fails_for_w_and_l_swapped(bench, design):
     quad = design.quad
-    assert quad.w / quad.l == pytest.approx(0.8)
+    assert quad.w / quad.l == pytest.approx(0.3)
     swapped = side_conductance(KP, VTN, quad.l, quad.w, design.vc1, design.vcm)
     assert not agree(swapped, simulated_side(bench))
 
@@ -90,6 +90,6 @@ def test_comparison_refuses_garbled_values(predicted, simulated):
 
 def test_bench_without_the_figure_fails():
     with pytest.raises(ValueError, match="g1_us"):
-        simulated_side({"g1p_us": 128.6})
+        simulated_side({"g1p_us": 45.78})
     with pytest.raises(ValueError, match="nothing"):
         simulated_side({})
