@@ -24,9 +24,14 @@ def decks(candidate, quad_w, quad_l, folder):
         quad = dataclasses.replace(loaded.quad, w=quad_w or loaded.quad.w, l=quad_l or loaded.quad.l)
         loaded = dataclasses.replace(loaded, quad=quad)
     quad_file = render.write("triode_quad.spice.j2", render.quad_values(loaded), folder / "triode_quad.spice")
-    bench = render.write("conveyor.sp.j2", render.conveyor_values(loaded), folder / "conveyor.sp").read_text()
-    title, _, body = bench.partition("\n")
-    return lambda vdd: f"{title}\n.param vdd={vdd}\n.include {quad_file}\n.include {Path(candidate).resolve()}\n{body}"
+    cell = Path(candidate).resolve()
+
+    def deck(template, vdd):
+        bench = render.write(template, render.conveyor_values(loaded), folder / template.removesuffix(".j2")).read_text()
+        title, _, body = bench.partition("\n")
+        return f"{title}\n.param vdd={vdd}\n.include {quad_file}\n.include {cell}\n{body}"
+
+    return lambda vdd: deck("conveyor.sp.j2", vdd), deck("conveyor_offset.sp.j2", 1.8)
 
 
 def main(argv=None):
@@ -36,14 +41,15 @@ def main(argv=None):
     parser.add_argument("--quad-l", type=float)
     parser.add_argument("--crossings", action="store_true")
     parser.add_argument("--seeds", type=int, default=0)
+    parser.add_argument("--offset-only", action="store_true")
     parser.add_argument("--workers", type=int)
     args = parser.parse_args(argv)
     folder = Path(tempfile.mkdtemp(prefix="conveyor_bench."))
-    deck = decks(args.candidate, args.quad_w, args.quad_l, folder)
+    deck, offset_deck = decks(args.candidate, args.quad_w, args.quad_l, folder)
 
-    cases = CROSSINGS if args.crossings else LOCKED
+    cases = () if args.offset_only else CROSSINGS if args.crossings else LOCKED
     runs = [spice.Run(deck(vdd), f"{process}_{temp}_{vdd}", process, temp) for process, temp, vdd in cases]
-    runs += [spice.Run(deck(1.8), f"seed_{seed}", "tt_mm", 27, seed=seed) for seed in range(1, args.seeds + 1)]
+    runs += [spice.Run(offset_deck, f"seed_{seed}", "tt_mm", 27, seed=seed) for seed in range(1, args.seeds + 1)]
     results = {run.name: figures for run, figures in spice.pool(runs, folder / "runs", args.workers)}
 
     print("| case | " + " | ".join(FIGURES) + " |")

@@ -1,0 +1,110 @@
+# DXCCII conveyor
+
+Each conveyor holds two voltage followers and copies their output currents to the Z terminals, so that
+Xp = Y, Xn = 2 VCM - Y, Izp = Ixp and Izn = Ixn (equation (1) of Section I of "DXCCII-Based Four-Quadrant Analog
+Multipliers Using Triode MOSFETs", in single-supply form). The core runs at VCM = 0.35 V, so both followers have
+PMOS input pairs. Each X terminal is driven by a common-source output stage inside its follower loop, and the Z
+terminal repeats that stage's devices with the same gate voltages.
+
+## Ports
+
+| Port | Kind | Use |
+|---|---|---|
+| y | input | follower input, near VCM |
+| xp, xn | output | X terminals, Xp = Y and Xn = 2 VCM - Y, M1 across them |
+| zp, zn | output | Z terminals, Izp = Ixp and Izn = Ixn |
+| vcm | input | core common mode, a gate input |
+| ibias | input | 10 uA reference current from vdd |
+| vdd, vss | supply | 1.8 V and ground |
+
+## Testbench and rows
+
+The conveyor testbench (benches/conveyor.sp) loads the X terminals with side A of the triode quad, gates at VC1,
+and holds both Z terminals at VCM. The offset bench (benches/conveyor_offset.sp) holds the same circuit and finds
+only the operating point, so that its 40 mismatch samples stay short. Every row is held at every locked corner on
+the schematic.
+
+| Row | Limit | Figure |
+|---|---|---|
+| conveyor_supply | at most 220 uA at 1.8 V | supply current of one conveyor, ibias included |
+| conveyor_xgain | at most 1 % | largest departure of dXp/dY from +1 and of dXn/dY from -1 at Y = VCM and VCM +/- 0.15 V |
+| conveyor_zgain | at most 1 % | largest departure of dIzp/dIxp and dIzn/dIxn from 1 at the same points |
+| conveyor_xbw | at least 80 MHz | -3 dB frequency of the slower follower, M1 as load |
+| conveyor_peak | at least 1.25 | X current at which the X differential falls 10 % short at full scale, over the M1 peak, worse end |
+| conveyor_offset | sigma at most 1.1 mV | X differential offset at Y = VCM, 40 samples at tt |
+| conveyor_settle | at most 1 % | peak-to-peak X left 50 ns after a 0.1 V step on Y, over the step, at three gate levels |
+
+conveyor_settle is a row of the project's own, from the second review of the plan (doc/design_review.rst). The
+X output resistance and the AC peaking are printed beside the rows.
+
+## Topology study
+
+Two candidates were drawn, sized and run on the conveyor testbench at every locked corner. Both are kept in
+studies/conveyor with the generators that wrote them. Every figure of the tables below was made by
+`python3 studies/conveyor/bench.py CANDIDATE [--quad-w W --quad-l L] [--crossings] [--seeds 40 --offset-only]`,
+which runs the testbenches of gimtriode/templates at each case, with the kit's tt_mm section and seeds 1 to 40 for
+the offset. The crossing cases are run outside CI.
+
+### Class-AB candidate
+
+The class-AB candidate (studies/conveyor/class_ab_round1.spice) runs at the quad of W = 8 um, L = 10 um a side,
+for k near 0.84 /V. Each follower is a PMOS input stage folded into NMOS cascodes, with a floating class-AB
+control between the gates of a cascoded PMOS source and an nfet_01v8_lvt sink at X. The Z stage repeats both.
+Miller capacitors of about 50 fF run from X to both output gates. Each output stage idles at 12 uA.
+
+| Case | Supply (uA) | X gain error (%) | Z gain error (%) | X bandwidth (MHz) | Peak ratio | Ringing (%) |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 154.2 | 2.95 | 15.9 | 32.7 | 6.94 | 0.13 |
+| ss, 85 C, 1.71 V | 161.3 | 4.18 | 16.5 | 33.9 | 9.14 | 0.17 |
+| ss, 85 C, 1.8 V | 165.7 | 0.79 | 16.9 | 35.6 | 9.38 | 0.16 |
+| ff, -40 C, 1.89 V | 144.4 | 3.46 | 15.9 | 29.9 | 4.58 | 0.08 |
+| ff, -40 C, 1.8 V | 140.9 | 13.2 | 15.6 | 27.9 | 4.52 | 0.06 |
+| sf, 27 C, 1.8 V | 151.4 | 5.64 | 15.7 | 30.4 | 6.50 | 0.13 |
+| fs, 27 C, 1.8 V | 157.5 | 1.69 | 16.2 | 35.2 | 7.40 | 0.12 |
+| ss, -40 C, 1.71 V | 128.5 | 111 | 38.1 | 24.4 | 2.50 | 0.02 |
+| sf, -40 C, 1.71 V | 127.5 | 117 | 73.6 | 20.1 | 2.68 | 0.02 |
+| fs, -40 C, 1.71 V | 136.3 | 90.4 | 14.1 | 27.9 | 4.78 | 0.03 |
+| ff, 85 C, 1.71 V | 186.8 | 2.08 | 19.3 | 36.4 | 9.43 | 0.05 |
+
+The offset over 40 mismatch samples at tt (`--seeds 40 --offset-only`) has a sigma of 12.6 mV. The floating class-AB control needs two source-gate
+voltages of a pfet_01v8 and a saturation voltage below vdd, which left no headroom at the cold crossings. The Z
+gain error comes from the sink at X, whose drain reaches 0.2 V while the Z sink sits at 0.35 V. Its output
+conductance there is a large share of the load conductance, and the sink carries the signal current.
+
+### Class-A candidate
+
+The class-A candidate (studies/conveyor/class_a_round1.spice) runs at a quad of W = 3.9 um, L = 13 um a side
+(k of 0.30 /V at tt, docs/quad.md), whose M1 peak of 25 uA at ff_cold lets every X and Z stage idle above 1.25
+times the peak within the supply. Each follower is a PMOS-input folded cascode. The output stage is a cascoded PMOS
+source driven by the loop over a fixed cascoded NMOS sink of 32 uA, and the Z stage repeats all four devices. The
+difference stage of the Xn follower has cascoded tails, because plain tails let the two pair currents follow
+the 0.15 V between their tail nodes. Each loop is compensated by 0.2 pF of MIM capacitance from X to the first
+stage's output, in series with a triode nfet_01v8.
+
+| Case | Supply (uA) | X gain error (%) | Z gain error (%) | X bandwidth (MHz) | Peak ratio | Ringing (%) |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 192.6 | 2.08 | 5.05 | 53.5 | 1.93 | 0.07 |
+| ss, 85 C, 1.71 V | 194.1 | 1.47 | 14.4 | 49.4 | 2.60 | 0.10 |
+| ss, 85 C, 1.8 V | 194.5 | 1.27 | 14.5 | 50.4 | 2.61 | 0.09 |
+| ff, -40 C, 1.89 V | 190.1 | 4.82 | 1.49 | 60.0 | 1.28 | 0.34 |
+| ff, -40 C, 1.8 V | 189.6 | 5.64 | 1.49 | 59.3 | 1.28 | 0.39 |
+| sf, 27 C, 1.8 V | 192.1 | 2.12 | 4.72 | 52.9 | 1.83 | 0.09 |
+| fs, 27 C, 1.8 V | 193.1 | 2.11 | 5.43 | 54.5 | 2.03 | 0.09 |
+| ss, -40 C, 1.71 V | 190.5 | 16.8 | 1.65 | 62.2 | 1.50 | 0.29 |
+| sf, -40 C, 1.71 V | 189.1 | 81.5 | 1.22 | 60.0 | 1.38 | 0.39 |
+| fs, -40 C, 1.71 V | 190.4 | 6.83 | 1.69 | 60.9 | 1.45 | 0.38 |
+| ff, 85 C, 1.71 V | 192.4 | 1.72 | 11.8 | 46.5 | 2.30 | 0.09 |
+
+The offset over 40 mismatch samples at tt has a sigma of 7.73 mV. The X gain error is the Xn follower's at the top of the
+range, where its fold nodes fall near 0.11 V and the fold sinks leave saturation. The Z gain error is again the
+sink at X, whose output conductance at 0.2 V is 4 uS to 9 uS against a load conductance 2 G1 of about 95 uS.
+
+### Choice
+
+The class-A candidate was chosen. It meets the supply, peak and settling rows at every locked corner, as the
+class-AB candidate does, and it is nearer the limit on every row that both miss: Z gain (1.5 % to 14 % against
+16 %), X bandwidth (49 MHz to 60 MHz against 28 MHz to 36 MHz) and offset (7.7 mV against 12.6 mV). Its sink
+carries a fixed current, so the Z gain error is only the sink's output conductance, which a regulated sink can
+remove, where the class-AB sink carries the signal. Its step settles at every corner. The price is the scale
+factor, 0.30 /V at tt against 0.84 /V, because the class-A floor of 8 x 1.25 times the ff_cold peak of M1 has to
+fit the supply with the input stages. The choice and its quad are in designs/multiplier.toml.
