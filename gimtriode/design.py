@@ -22,6 +22,23 @@ class Quad:
 
 
 @dataclasses.dataclass(frozen=True)
+class Size:
+    device: str
+    w: float
+    l: float
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.device}"
+
+
+@dataclasses.dataclass(frozen=True)
+class Conveyor:
+    choice: str
+    sizes: dict
+
+
+@dataclasses.dataclass(frozen=True)
 class Design:
     path: Path
     block: str
@@ -29,10 +46,20 @@ class Design:
     vcm: float
     vc1: float
     quad: Quad
+    conveyor: Conveyor
+
+
+CHOICES = {
+    "class_a": {"reference", "bias_sink", "bias_diode", "cascode_diode_n", "cascode_diode_p", "tail_diode", "tail",
+                "tail_cascode", "pair", "difference_pair", "fold_sink_p", "fold_sink_n", "fold_cascode", "mirror",
+                "out_source", "out_cascode", "sink_cascode", "sink", "nulling", "compensation"},
+}
+CAPACITOR = "cap_mim_m3_1"
 
 
 KEYS = {
-    "": {"block", "kit", "core", "quad"},
+    "": {"block", "kit", "core", "quad", "conveyor"},
+    "conveyor": {"choice", "sizes"},
     "core": {"vcm", "vc1"},
     "quad": {"device", "w", "l", "halves"},
 }
@@ -88,4 +115,37 @@ def load(path):
         kit.check_size(quad.device, quad.half_w, quad.l)
     except kit.KitError as error:
         raise DesignError(f"{where}: [quad] {error}") from None
-    return Design(path, data["block"], data["kit"], vcm, vc1, quad)
+    return Design(path, data["block"], data["kit"], vcm, vc1, quad, _conveyor(data, where))
+
+
+def _size(role, entry, where):
+    if not (isinstance(entry, list) and len(entry) == 3 and isinstance(entry[0], str)):
+        raise DesignError(f"{where}: [conveyor.sizes] {role} must be [device, W, L], got {entry!r}")
+    device, w, l = entry
+    if device == CAPACITOR:
+        for what, value in (("W", w), ("L", l)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 1 <= value <= 30:
+                raise DesignError(f"{where}: [conveyor.sizes] {role}: a {CAPACITOR} {what} runs from 1 um to 30 um, "
+                                  f"got {value!r}")
+    else:
+        try:
+            kit.check_size(device, w, l)
+        except kit.KitError as error:
+            raise DesignError(f"{where}: [conveyor.sizes] {role}: {error}") from None
+    return Size(device, float(w), float(l))
+
+
+def _conveyor(data, where):
+    table = _table(data, "conveyor", where)
+    choice = table["choice"]
+    if choice not in CHOICES:
+        raise DesignError(f"{where}: [conveyor] choice '{choice}' does not exist: the choices are {', '.join(CHOICES)}")
+    sizes = table["sizes"]
+    if not isinstance(sizes, dict):
+        raise DesignError(f"{where}: [conveyor.sizes] must be a table")
+    unknown, missing = sorted(set(sizes) - CHOICES[choice]), sorted(CHOICES[choice] - set(sizes))
+    if unknown:
+        raise DesignError(f"{where}: unknown key [conveyor.sizes] {', '.join(unknown)}")
+    if missing:
+        raise DesignError(f"{where}: [conveyor.sizes] lacks {', '.join(missing)}")
+    return Conveyor(choice, {role: _size(role, entry, where) for role, entry in sizes.items()})

@@ -39,6 +39,12 @@ def conveyor_values(design, swing=0.15):
     return values
 
 
+def dxccii_values(design):
+    sizes = {role: {"model": size.model, "w": number(size.w), "l": number(size.l)}
+             for role, size in design.conveyor.sizes.items()}
+    return {"design": shown(design.path), "sizes": sizes}
+
+
 def write(template, values, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -48,6 +54,9 @@ def write(template, values, path):
 
 def netlists(design, build="build"):
     build = Path(build)
-    values = quad_values(design)
+    values, conveyor = quad_values(design), conveyor_values(design)
     return [write("triode_quad.spice.j2", values, build / "cells" / "triode_quad.spice"),
-            write("quad.sp.j2", values, build / "benches" / "quad.sp")]
+            write("dxccii.spice.j2", dxccii_values(design), build / "cells" / "dxccii.spice"),
+            write("quad.sp.j2", values, build / "benches" / "quad.sp"),
+            write("conveyor.sp.j2", conveyor, build / "benches" / "conveyor.sp"),
+            write("conveyor_offset.sp.j2", conveyor, build / "benches" / "conveyor_offset.sp")]

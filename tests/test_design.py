@@ -33,6 +33,14 @@ def test_default_design_loads():
     (("block = ", "colour = \"red\"\nblock = "), "unknown key colour"),
     (("[core]\nvcm = 0.35\nvc1 = 1.45", ""), r"the table \[core\] is missing"),
     (("vc1 = 1.45", ""), r"\[core\] lacks vc1"),
+    (('choice = "class_a"', 'choice = "class_c"'), "choice 'class_c' does not exist"),
+    (('mirror = ["pfet_01v8", 5, 1]\n', ""), r"\[conveyor.sizes\] lacks mirror"),
+    (('mirror = ["pfet_01v8", 5, 1]', 'mirror = ["pfet_01v8", 5, 1]\nspare = ["pfet_01v8", 5, 1]'), r"unknown key \[conveyor.sizes\] spare"),
+    (('mirror = ["pfet_01v8", 5, 1]', 'mirror = ["pfet_01v8", 0.41, 1]'), "mirror: pfet_01v8: W = 0.41 um is under"),
+    (('mirror = ["pfet_01v8", 5, 1]', 'mirror = ["pfet_3v3", 5, 1]'), "mirror: unknown device 'pfet_3v3'"),
+    (('mirror = ["pfet_01v8", 5, 1]', 'mirror = [5, 1]'), r"mirror must be \[device, W, L\]"),
+    (('compensation = ["cap_mim_m3_1", 10, 10]', 'compensation = ["cap_mim_m3_1", 0.9, 10]'), "W runs from 1 um to 30 um"),
+    (('compensation = ["cap_mim_m3_1", 10, 10]', 'compensation = ["cap_mim_m3_1", 10, 30.1]'), "L runs from 1 um to 30 um"),
 ])
 def test_bad_specification_stops(tmp_path, change, message):
     old, new = change

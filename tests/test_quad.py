@@ -41,7 +41,8 @@ def design():
 @pytest.fixture(scope="module")
 def bench(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("quad")
-    cell, deck = render.netlists(design, folder / "build")
+    built = {path.name: path for path in render.netlists(design, folder / "build")}
+    cell, deck = built["triode_quad.spice"], built["quad.sp"]
     title, _, body = deck.read_text().partition("\n")
     return spice.run(f"{title}\n.include {cell.resolve()}\n{body}", folder / "runs", "quad", "tt", temp=27)
 
