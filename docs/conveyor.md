@@ -108,3 +108,61 @@ carries a fixed current, so the Z gain error is only the sink's output conductan
 remove, where the class-AB sink carries the signal. Its step settles at every corner. The price is the scale
 factor, 0.30 /V at tt against 0.84 /V, because the class-A floor of 8 x 1.25 times the ff_cold peak of M1 has to
 fit the supply with the input stages. The choice and its quad are in designs/multiplier.toml.
+
+## The conveyor as built
+
+The conveyor is the class-A candidate of the study, rendered from gimtriode/templates/dxccii.spice.j2 with the
+sizes of the table [conveyor.sizes] of designs/multiplier.toml. Every current is mirrored from the 10 uA of ibias
+through the nfet_01v8 diode of the role reference.
+
+| Role | Device | W (um) | L (um) | Current by ratio (uA) |
+|---|---|---|---|---|
+| reference | nfet_01v8 | 20 | 2 | 10 |
+| bias_sink, bias_diode | nfet_01v8, pfet_01v8 | 8, 20 | 2, 2 | 4 in each of four branches |
+| tail | pfet_01v8 | 40 | 2 | 8 |
+| tail_cascode | pfet_01v8 | 40 | 1 | 8 |
+| pair, difference_pair | pfet_01v8 | 20 | 1 | 4 |
+| fold_sink_p, fold_sink_n | nfet_01v8 | 18, 26 | 2, 2 | 9, 13 |
+| fold_cascode, mirror | nfet_01v8, pfet_01v8 | 10, 5 | 1, 1 | 5 |
+| out_source, out_cascode | pfet_01v8 | 18, 36 | 0.5, 1 | 36 at idle |
+| sink_cascode, sink | nfet_01v8 | 72, 72 | 1, 2 | 36 |
+| nulling | nfet_01v8 | 2 | 1 | gate on vdd, triode |
+| compensation | cap_mim_m3_1 | 10 | 10 | about 0.2 pF |
+
+The branches add up to 214 uA by their ratios. The simulated supply at tt is 192.6 uA, because every nfet mirror
+of the reference diode runs at 0.1 V to 0.4 V of drain-source voltage against the diode's gate-source voltage and
+gives about 11 % less than its ratio. This exceeds the 10 % that the supply check of tests/test_conveyor.py allows,
+so that check stands as a listed miss.
+
+The figures below come from `signoff run signoff/multiplier.toml`, on the schematic, at the locked corners with
+their passives. The supply is taken at 1.8 V at every corner.
+
+| Corner | Supply (uA) | X gain error (%) | Z gain error (%) | X bandwidth (MHz) | Peak ratio | Ringing (%) | Peaking (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 192.6 | 2.08 | 5.06 | 53.4 | 1.93 | 0.07 | 0.07 |
+| ss_hot | 194.5 | 1.46 | 14.4 | 36.5 | 2.61 | 0.21 | 0 |
+| ff_cold | 189.6 | 4.80 | 1.49 | 63.4 | 1.29 | 0.47 | 1.61 |
+| sf | 192.1 | 2.12 | 4.73 | 52.8 | 1.84 | 0.10 | 0.23 |
+| fs | 193.1 | 2.11 | 5.44 | 54.5 | 2.04 | 0.08 | 0 |
+
+The offset over the 40 mismatch samples of the sign-off has a sigma of 7.73 mV. The supply, peak and settling rows
+are met at every corner. The X gain, Z gain, X bandwidth and offset rows are missed and stand in signoff/pending
+with these figures. The X bandwidth at ss_hot falls from 49 MHz in the study to 36 MHz in the sign-off, which
+takes the MIM capacitance at its high corner.
+
+### Where the input range closes
+
+`python3 studies/conveyor/input_range.py cells/dxccii.spice` sweeps Y upward from VCM and reports the first Y at
+which a follower's gain leaves 1 %.
+
+| Case | Xp follower | Xn follower |
+|---|---|---|
+| tt, 27 C, 1.8 V | above 0.65 V | 0.470 V |
+| ss, -40 C, 1.71 V | 0.635 V | 0.385 V |
+| sf, -40 C, 1.71 V | 0.595 V | 0.365 V |
+| fs, -40 C, 1.71 V | above 0.65 V | 0.425 V |
+| ff, 85 C, 1.71 V | above 0.65 V | 0.475 V |
+
+The Xn follower closes first in every case. Its input Xn falls as Y rises, so at the top of the range the fold
+nodes of its difference stage sink near 0.11 V and the fold sinks leave saturation. At the cold crossings the
+range closes below the full-scale Y of 0.5 V, and at sf, -40 C, 1.71 V only 15 mV above VCM.
