@@ -111,9 +111,16 @@ fit the supply with the input stages. The choice and its quad are in designs/mul
 
 ## The conveyor as built
 
-The conveyor is the class-A candidate of the study, rendered from gimtriode/templates/dxccii.spice.j2 with the
-sizes of the table [conveyor.sizes] of designs/multiplier.toml. Every current is mirrored from the 10 uA of ibias
-through the nfet_01v8 diode of the role reference.
+The conveyor is the class-A candidate of the study with drain-equalised Z sinks, rendered from
+gimtriode/templates/dxccii.spice.j2 with the sizes of the table [conveyor.sizes] of designs/multiplier.toml. Every
+current is mirrored from the 10 uA of ibias through the nfet_01v8 diode of the role reference.
+
+The Z sinks of the class-A candidate copied the X sinks only as well as their output conductance allowed, because
+the X sink's drain swings with X from 0.2 V to 0.5 V while the Z sink sits at VCM. Each Z sink cascode is now driven
+by a small PMOS-input amplifier that holds the Z bottom drain equal to the X bottom drain, so both bottom devices
+see the same gate and drain voltages. The amplifier adds nothing at X, takes 4 uA, and its loop crosses over at
+13 MHz to 19 MHz with 52 to 55 degrees of margin. The residual Z gain error comes from the PMOS sources, whose X
+drain swings while the Z drain does not.
 
 | Role | Device | W (um) | L (um) | Current by ratio (uA) |
 |---|---|---|---|---|
@@ -126,10 +133,12 @@ through the nfet_01v8 diode of the role reference.
 | fold_cascode, mirror | nfet_01v8, pfet_01v8 | 10, 5 | 1, 1 | 5 |
 | out_source, out_cascode | pfet_01v8 | 18, 36 | 0.5, 1 | 36 at idle |
 | sink_cascode, sink | nfet_01v8 | 72, 72 | 1, 2 | 36 |
+| equaliser_tail, equaliser_pair | pfet_01v8 | 20, 20 | 2, 2 | 4 |
+| equaliser_load | nfet_01v8 | 3 | 8 | 2 |
 | nulling | nfet_01v8 | 2 | 1 | gate on vdd, triode |
 | compensation | cap_mim_m3_1 | 10 | 10 | about 0.2 pF |
 
-The branches add up to 214 uA by their ratios. The simulated supply at tt is 192.6 uA, because every nfet mirror
+The branches add up to 222 uA by their ratios. The simulated supply at tt is 200.5 uA, because every nfet mirror
 of the reference diode runs at 0.1 V to 0.4 V of drain-source voltage against the diode's gate-source voltage and
 gives about 11 % less than its ratio. This exceeds the 10 % that the supply check of tests/test_conveyor.py allows,
 so that check stands as a listed miss.
@@ -139,16 +148,42 @@ their passives. The supply is taken at 1.8 V at every corner.
 
 | Corner | Supply (uA) | X gain error (%) | Z gain error (%) | X bandwidth (MHz) | Peak ratio | Ringing (%) | Peaking (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 192.6 | 2.08 | 5.06 | 53.4 | 1.93 | 0.07 | 0.07 |
-| ss_hot | 194.5 | 1.46 | 14.4 | 36.5 | 2.61 | 0.21 | 0 |
-| ff_cold | 189.6 | 4.80 | 1.49 | 63.4 | 1.29 | 0.47 | 1.61 |
-| sf | 192.1 | 2.12 | 4.73 | 52.8 | 1.84 | 0.10 | 0.23 |
-| fs | 193.1 | 2.11 | 5.44 | 54.5 | 2.04 | 0.08 | 0 |
+| tt | 200.5 | 2.08 | 0.068 | 53.0 | 1.93 | 0.11 | 0.07 |
+| ss_hot | 202.4 | 1.46 | 0.112 | 36.8 | 2.61 | 0.25 | 0 |
+| ff_cold | 197.4 | 4.80 | 0.090 | 62.9 | 1.29 | 0.44 | 1.62 |
+| sf | 200.0 | 2.12 | 0.066 | 52.4 | 1.84 | 0.15 | 0.23 |
+| fs | 201.0 | 2.11 | 0.072 | 54.0 | 2.04 | 0.10 | 0 |
 
-The offset over the 40 mismatch samples of the sign-off has a sigma of 7.73 mV. The supply, peak and settling rows
-are met at every corner. The X gain, Z gain, X bandwidth and offset rows are missed and stand in signoff/pending
-with these figures. The X bandwidth at ss_hot falls from 49 MHz in the study to 36 MHz in the sign-off, which
-takes the MIM capacitance at its high corner.
+The offset over the 40 mismatch samples of the sign-off has a sigma of 7.45 mV. The supply, Z gain, peak and
+settling rows are met at every corner. The X gain, X bandwidth and offset rows are missed and stand in
+signoff/pending with these figures. The X bandwidth at ss_hot falls from 49 MHz in the study to 37 MHz in the
+sign-off, which takes the MIM capacitance at its high corner.
+
+Under mismatch the Z gain scatters by 1.7 % to 2 % sigma at mid-range (20 samples at tt, in the class-A candidate
+with and without the equalisers alike), against the 0.2 % that the feedthrough budget allows for the Z gain
+mismatch of the two conveyors. The likely source is the short PMOS output sources (L = 0.5 um). No run has yet
+found the devices, and no row of the conveyor holds it; the locked feedthrough rows of the multiplier will.
+
+### Second design
+
+A second design kept the output stages and reworked the first stages: wider difference pairs (32/2) on cascoded
+tails, fold sinks with a bias of their own at L = 4 um, fold cascodes biased to lift the fold nodes near 0.35 V,
+and a cascoded PMOS mirror. Its X gain error fell to 0.22 % to 0.52 % at the locked corners and its small-signal X
+bandwidth rose to 110 MHz to 152 MHz, but it peaked by 1.9 dB to 4 dB and rang after the step at every corner
+(ringing of 850 % to 1700 %), and its offset sigma was 4.57 mV. The loop gain showed a shelf near 0 dB from 30 MHz
+to 70 MHz. The first design is stable because its fold sinks sit in the linear region and damp the fold node,
+which is the same condition that costs it X gain. No compensation tried (MIM capacitors of 6 um to 28 um a side
+into the fold node, through a nulling device or to the output node, fold cascode currents of 3 uA to 14 uA) gave a
+clean step above 25 MHz. These runs were made on scratch netlists that are not kept, so the second design is
+recorded here and not in studies/conveyor.
+
+### Offset against bandwidth
+
+The offset is set by the PMOS mirrors (about 2 mV each), the Xp pair (1.3 mV) and the fold sinks (about 1 mV).
+The mirror's share only falls with more input-pair gm at a fixed mirror pole, and the difference pairs must stay
+linear over +/- 0.15 V, which bounds their gm/ID. Input devices of about 250 um2 would be needed for 1.1 mV, which
+puts about 1.5 pF on each X node and the output pole near 50 MHz at 36 uA of output current. The offset and
+bandwidth rows cannot both be met in this topology without more output-stage current or a trim.
 
 ### Where the input range closes
 
