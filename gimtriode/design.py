@@ -35,6 +35,7 @@ class Size:
 @dataclasses.dataclass(frozen=True)
 class Conveyor:
     choice: str
+    k: float
     sizes: dict
 
 
@@ -60,7 +61,7 @@ CAPACITOR = "cap_mim_m3_1"
 
 KEYS = {
     "": {"block", "kit", "core", "quad", "conveyor"},
-    "conveyor": {"choice", "sizes"},
+    "conveyor": {"choice", "k", "sizes"},
     "core": {"vcm", "vc1"},
     "quad": {"device", "w", "l", "halves"},
 }
@@ -149,4 +150,7 @@ def _conveyor(data, where):
         raise DesignError(f"{where}: unknown key [conveyor.sizes] {', '.join(unknown)}")
     if missing:
         raise DesignError(f"{where}: [conveyor.sizes] lacks {', '.join(missing)}")
-    return Conveyor(choice, {role: _size(role, entry, where) for role, entry in sizes.items()})
+    k = _number(table, "k", where)
+    if k <= 0:
+        raise DesignError(f"{where}: [conveyor] k must be positive, got {k} /V")
+    return Conveyor(choice, k, {role: _size(role, entry, where) for role, entry in sizes.items()})

@@ -107,7 +107,7 @@ class-AB candidate does, and it is nearer the limit on every row that both miss:
 carries a fixed current, so the Z gain error is only the sink's output conductance, which a regulated sink can
 remove, where the class-AB sink carries the signal. Its step settles at every corner. The price is the scale
 factor, 0.30 /V at tt against 0.84 /V, because the class-A floor of 8 x 1.25 times the ff_cold peak of M1 has to
-fit the supply with the input stages. The choice and its quad are in designs/multiplier.toml.
+fit the supply with the input stages. The choice, its k and its quad are in designs/multiplier.toml.
 
 ## The conveyor as built
 
