@@ -3,8 +3,8 @@
 gimtriode turns a specification into device sizes, SPICE netlists, ngspice testbenches and Magic layouts for
 DXCCII circuits with triode-MOSFET loads on the SKY130 1.8 V devices (nfet_01v8, pfet_01v8 and nfet_01v8_lvt).
 The proving block is the fully balanced two-DXCCII multiplier of Section III of "DXCCII-Based Four-Quadrant
-Analog Multipliers Using Triode MOSFETs". Its first cell to be built is the triode quad, the common-centroid row
-of M1 and M1' that carries the product.
+Analog Multipliers Using Triode MOSFETs". The cells built so far are the triode quad, the common-centroid row of M1
+and M1' that carries the product, drawn through layout, and the DXCCII conveyor at schematic level.
 
 ## Set-up and use
 
