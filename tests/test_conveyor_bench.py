@@ -41,12 +41,12 @@ def xn_worse(parts):
 
 @pytest.fixture(scope="module")
 def xp_weaker(parts):
-    return measure(parts, "xp_weaker", ilp="60u")
+    return measure(parts, "xp_weaker", ilp="20u")
 
 
 @pytest.fixture(scope="module")
 def xn_weaker(parts):
-    return measure(parts, "xn_weaker", iln="60u")
+    return measure(parts, "xn_weaker", iln="20u")
 
 
 def test_supply_counts_the_bias_reference(xp_worse, xn_worse):
@@ -77,8 +77,8 @@ def test_x_bandwidth_is_the_slower_path(run, request):
 @pytest.mark.parametrize("run", ["xp_weaker", "xn_weaker"])
 def test_peak_drive_is_the_weaker_side_over_the_m1_peak(run, request):
     figures = request.getfixturevalue(run)
-    assert 40 < figures["peak_m1_ua"] < 55
-    assert figures["peak_ratio"] == pytest.approx(60 / figures["peak_m1_ua"], rel=0.1)
+    assert 10 < figures["peak_m1_ua"] < 25
+    assert figures["peak_ratio"] == pytest.approx(20 / figures["peak_m1_ua"], rel=0.1)
     assert figures["peak_ratio"] < 1.5
 
 

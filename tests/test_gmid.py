@@ -163,7 +163,7 @@ def test_tables_cover_every_device_process_and_temperature():
             for temp in gmid.TEMPERATURES:
                 table = gmid.load(device, process, temp, TABLES)
                 assert table.lengths[0] == kit.device(device).l_min
-                assert table.lengths[-1] == 12.0
+                assert table.lengths[-1] == 13.0
                 assert (table.vgs[-1], table.vds[-1], table.vsb[-1]) == (1.8, 1.8, 1.0)
 
 
@@ -418,7 +418,7 @@ def fake_figures(device, folder):
 
 def test_convert_takes_well_formed_output(tmp_path):
     table = gmid.convert("nfet_01v8", "tt", 27, fake_figures("nfet_01v8", tmp_path))
-    assert table.values["id"].shape == (9, 6, 73, 37)
+    assert table.values["id"].shape == (10, 6, 73, 37)
     assert table.triode_conductance[0, 0, 0] == pytest.approx(1e-6 / 0.02)
     # 10 Ohm at each end
     assert table.values["gm"][0, 0, 0, 0] == pytest.approx(1e-5 / (1 + 3e-5 * 10 + 1e-5 * 10), rel=1e-6)
