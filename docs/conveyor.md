@@ -166,16 +166,26 @@ found the devices, and no row of the conveyor holds it; the locked feedthrough r
 
 ### Second design
 
-A second design kept the output stages and reworked the first stages: wider difference pairs (32/2) on cascoded
-tails, fold sinks with a bias of their own at L = 4 um, fold cascodes biased to lift the fold nodes near 0.35 V,
-and a cascoded PMOS mirror. Its X gain error fell to 0.22 % to 0.52 % at the locked corners and its small-signal X
-bandwidth rose to 110 MHz to 152 MHz, but it peaked by 1.9 dB to 4 dB and rang after the step at every corner
-(ringing of 850 % to 1700 %), and its offset sigma was 4.57 mV. The loop gain showed a shelf near 0 dB from 30 MHz
-to 70 MHz. The first design is stable because its fold sinks sit in the linear region and damp the fold node,
-which is the same condition that costs it X gain. No compensation tried (MIM capacitors of 6 um to 28 um a side
-into the fold node, through a nulling device or to the output node, fold cascode currents of 3 uA to 14 uA) gave a
-clean step above 25 MHz. These runs were made on scratch netlists that are not kept, so the second design is
-recorded here and not in studies/conveyor.
+A second design (studies/conveyor/class_a_second.spice) kept the output stages of the class-A candidate and
+reworked its first stages: wider difference pairs (32/2) on cascoded tails, fold sinks with a bias of their own at
+L = 4 um, fold cascodes biased to lift the fold nodes near 0.35 V, and a cascoded PMOS mirror. It fixed the X gain
+and tripled the small-signal bandwidth, but it rings after a step at every corner.
+
+| Case | Supply (uA) | X gain error (%) | X bandwidth (MHz) | Peaking (dB) | Ringing (%) |
+|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 199.4 | 0.28 | 127.9 | 2.57 | 1595 |
+| ss, 85 C, 1.71 V | 200.3 | 0.37 | 110.0 | 1.92 | 1472 |
+| ff, -40 C, 1.89 V | 197.7 | 0.52 | 152.1 | 4.05 | 1682 |
+| sf, 27 C, 1.8 V | 198.9 | 0.50 | 127.1 | 2.74 | 1439 |
+| fs, 27 C, 1.8 V | 199.9 | 0.22 | 128.1 | 2.41 | 1615 |
+
+Its offset over 40 samples has a sigma of 4.57 mV. The loop gain showed a shelf near 0 dB from 30 MHz to 70 MHz.
+The first design is stable because its fold sinks sit in the linear region and damp the fold node, which is the
+same condition that costs it X gain. No compensation tried (MIM capacitors of 6 um to 28 um a side into the fold
+node, through a nulling device or to the output node, fold cascode currents of 3 uA to 14 uA) gave a clean step
+above 25 MHz. The figures come from `python3 studies/conveyor/bench.py studies/conveyor/class_a_second.spice
+--quad-w 3.9 --quad-l 13` and its `--seeds 40 --offset-only` run. The compensation trials were scratch runs and
+are not kept.
 
 ### Offset against bandwidth
 
