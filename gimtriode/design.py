@@ -52,7 +52,8 @@ class Design:
 
 CHOICES = {
     "class_a": {"reference", "bias_sink", "bias_diode", "cascode_diode_n", "cascode_diode_p", "tail_diode", "tail",
-                "tail_cascode", "pair", "difference_pair", "fold_sink_p", "fold_sink_n", "fold_cascode", "mirror",
+                "fold_cascode_diode", "fold_diode", "tail_cascode", "pair", "difference_pair", "fold_sink_p",
+                "fold_sink_n", "fold_cascode", "mirror", "mirror_cascode",
                 "out_source", "out_cascode", "sink_cascode", "sink", "equaliser_tail", "equaliser_pair", "equaliser_load",
                 "nulling", "compensation"},
 }

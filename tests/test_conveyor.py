@@ -52,14 +52,14 @@ def branch_sum(design, reference=10.0):
     """Supply current of the conveyor by its mirror ratios, in uA."""
     sizes = design.conveyor.sizes
 
-    def ratio(role, diode="reference"):
+    def ratio(role, diode):
         return sizes[role].w / sizes[diode].w * sizes[diode].l / sizes[role].l
 
-    bias_branch = reference * ratio("bias_sink")
-    tail = bias_branch * ratio("tail", "bias_diode")
-    fold_p, fold_n = reference * ratio("fold_sink_p"), reference * ratio("fold_sink_n")
-    stage = reference * ratio("sink")
-    bias = reference + 4 * bias_branch + 2 * bias_branch * ratio("equaliser_tail", "bias_diode")
+    branch = reference * ratio("bias_sink", "reference")
+    tail = branch * ratio("tail", "bias_diode")
+    fold_p, fold_n = branch * ratio("fold_sink_p", "fold_diode"), branch * ratio("fold_sink_n", "fold_diode")
+    stage = reference * ratio("sink", "reference")
+    bias = reference + 6 * branch + 2 * branch * ratio("equaliser_tail", "bias_diode")
     follower_p = tail + 2 * (fold_p - tail / 2)
     follower_n = 2 * tail + 2 * (fold_n - tail)
     return bias + follower_p + follower_n + 4 * stage
@@ -70,13 +70,10 @@ def within(hand, simulated, tolerance):
 
 
 def test_branch_sum_by_hand(design):
-    # 10 + 4 x 4 + 2 x 4 bias, 8 + 2 x 5 for the Xp follower, 16 + 2 x 5 for the Xn follower, 4 x 36 for the outputs
-    assert branch_sum(design) == pytest.approx(222.0)
+    # 10 + 6 x 4 + 2 x 4 bias, 8 + 2 x 4 for the Xp follower, 16 + 2 x 4 for the Xn follower, 4 x 36 for the outputs
+    assert branch_sum(design) == pytest.approx(226.0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: every nfet mirror of the reference diode runs 0.1 V to 0.4 V "
-                   "of Vds against the diode's Vgs and gives about 11 % less than its ratio, so the supply at tt is "
-                   "200.5 uA against 222 uA by hand")
 def test_supply_at_tt_against_the_branch_sum(design, bench):
     assert within(branch_sum(design), bench["supply_ua"], 0.10)
 

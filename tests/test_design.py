@@ -37,13 +37,13 @@ def test_default_design_loads():
     (("k = 0.30", "k = 0"), "k must be positive"),
     (("k = 0.30", "k = -0.3"), "k must be positive"),
     (("k = 0.30", 'k = "high"'), "'k' must be a number"),
-    (('mirror = ["pfet_01v8", 5, 1]\n', ""), r"\[conveyor.sizes\] lacks mirror"),
-    (('mirror = ["pfet_01v8", 5, 1]', 'mirror = ["pfet_01v8", 5, 1]\nspare = ["pfet_01v8", 5, 1]'), r"unknown key \[conveyor.sizes\] spare"),
-    (('mirror = ["pfet_01v8", 5, 1]', 'mirror = ["pfet_01v8", 0.41, 1]'), "mirror: pfet_01v8: W = 0.41 um is under"),
-    (('mirror = ["pfet_01v8", 5, 1]', 'mirror = ["pfet_3v3", 5, 1]'), "mirror: unknown device 'pfet_3v3'"),
-    (('mirror = ["pfet_01v8", 5, 1]', 'mirror = [5, 1]'), r"mirror must be \[device, W, L\]"),
-    (('compensation = ["cap_mim_m3_1", 10, 10]', 'compensation = ["cap_mim_m3_1", 0.9, 10]'), "W runs from 1 um to 30 um"),
-    (('compensation = ["cap_mim_m3_1", 10, 10]', 'compensation = ["cap_mim_m3_1", 10, 30.1]'), "L runs from 1 um to 30 um"),
+    (('mirror = ["pfet_01v8", 2, 0.5]\n', ""), r"\[conveyor.sizes\] lacks mirror"),
+    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 2, 0.5]\nspare = ["pfet_01v8", 5, 1]'), r"unknown key \[conveyor.sizes\] spare"),
+    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 0.41, 1]'), "mirror: pfet_01v8: W = 0.41 um is under"),
+    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_3v3", 5, 1]'), "mirror: unknown device 'pfet_3v3'"),
+    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = [5, 1]'), r"mirror must be \[device, W, L\]"),
+    (('compensation = ["cap_mim_m3_1", 9, 9]', 'compensation = ["cap_mim_m3_1", 0.9, 10]'), "W runs from 1 um to 30 um"),
+    (('compensation = ["cap_mim_m3_1", 9, 9]', 'compensation = ["cap_mim_m3_1", 10, 30.1]'), "L runs from 1 um to 30 um"),
 ])
 def test_bad_specification_stops(tmp_path, change, message):
     old, new = change

@@ -111,58 +111,70 @@ fit the supply with the input stages. The choice, its k and its quad are in desi
 
 ## The conveyor as built
 
-The conveyor is the class-A candidate of the study with drain-equalised Z sinks, rendered from
+The conveyor is the class-A candidate of the study, reworked in two steps, and rendered from
 gimtriode/templates/dxccii.spice.j2 with the sizes of the table [conveyor.sizes] of designs/multiplier.toml. Every
 current is mirrored from the 10 uA of ibias through the nfet_01v8 diode of the role reference.
 
 The Z sinks of the class-A candidate copied the X sinks only as well as their output conductance allowed, because
 the X sink's drain swings with X from 0.2 V to 0.5 V while the Z sink sits at VCM. Each Z sink cascode is now driven
 by a small PMOS-input amplifier that holds the Z bottom drain equal to the X bottom drain, so both bottom devices
-see the same gate and drain voltages. The amplifier adds nothing at X, takes 4 uA, and its loop crosses over at
-13 MHz to 19 MHz with 52 to 55 degrees of margin. The residual Z gain error comes from the PMOS sources, whose X
-drain swings while the Z drain does not.
+see the same gate and drain voltages. The amplifier adds nothing at X and takes 4 uA. Its loop crosses over at
+13 MHz to 19 MHz with 52 to 55 degrees of margin.
+
+The first stages are those of the second design (below), stabilised: the Miller capacitor (9 um a side) runs from
+X to the first stage's output through a 6/1 nfet held in triode, the Xn difference pairs are 16/1, the cascoded
+PMOS mirror is 2/0.5, and the output sources are 9/0.25. The fold sinks have a diode of their own at L = 4 um, and
+the fold cascodes a bias of their own, which lifts the fold nodes near 0.35 V and keeps the fold sinks saturated
+over the whole input range. The tail cascodes of the difference stage are 120 um wide, drawn as two 60 um devices.
+Loop margins were taken by injection at the feedback gate, at each locked corner, at three M1 gate levels and at
+Y = 0.2 V, 0.35 V and 0.5 V, on the study runs. Crossover lies at 39 MHz to 58 MHz, and the least margin is
+36.8 degrees with 5.0 dB of gain margin, on the Xp loop at ff_cold with Y at 0.2 V (47.8 degrees at tt). The
+margin scripts were scratch runs and are not kept.
 
 | Role | Device | W (um) | L (um) | Current by ratio (uA) |
 |---|---|---|---|---|
 | reference | nfet_01v8 | 20 | 2 | 10 |
-| bias_sink, bias_diode | nfet_01v8, pfet_01v8 | 8, 20 | 2, 2 | 4 in each of four branches |
+| bias_sink, bias_diode | nfet_01v8, pfet_01v8 | 8, 20 | 2, 2 | 4 in each of six branches |
+| cascode_diode_n, cascode_diode_p, tail_diode | nfet_01v8, pfet_01v8, pfet_01v8 | 2, 1, 4 | 2, 3, 2 | 4 |
+| fold_cascode_diode, fold_diode | nfet_01v8 | 0.8, 3.7 | 6, 4 | 4 |
 | tail | pfet_01v8 | 40 | 2 | 8 |
-| tail_cascode | pfet_01v8 | 40 | 1 | 8 |
-| pair, difference_pair | pfet_01v8 | 20 | 1 | 4 |
-| fold_sink_p, fold_sink_n | nfet_01v8 | 18, 26 | 2, 2 | 9, 13 |
-| fold_cascode, mirror | nfet_01v8, pfet_01v8 | 10, 5 | 1, 1 | 5 |
-| out_source, out_cascode | pfet_01v8 | 18, 36 | 0.5, 1 | 36 at idle |
+| tail_cascode | pfet_01v8 | 60, two in parallel | 1 | 8 |
+| pair, difference_pair | pfet_01v8 | 20, 16 | 1, 1 | 4 |
+| fold_sink_p, fold_sink_n | nfet_01v8 | 7.4, 11.1 | 4, 4 | 8, 12 |
+| fold_cascode | nfet_01v8 | 4 | 1 | 4 |
+| mirror, mirror_cascode | pfet_01v8 | 2, 6 | 0.5, 0.5 | 4 |
+| out_source, out_cascode | pfet_01v8 | 9, 36 | 0.25, 1 | 36 at idle |
 | sink_cascode, sink | nfet_01v8 | 72, 72 | 1, 2 | 36 |
 | equaliser_tail, equaliser_pair | pfet_01v8 | 20, 20 | 2, 2 | 4 |
 | equaliser_load | nfet_01v8 | 3 | 8 | 2 |
-| nulling | nfet_01v8 | 2 | 1 | gate on vdd, triode |
-| compensation | cap_mim_m3_1 | 10 | 10 | about 0.2 pF |
+| nulling | nfet_01v8 | 6 | 1 | gate on vdd, triode |
+| compensation | cap_mim_m3_1 | 9 | 9 | about 0.16 pF |
 
-The branches add up to 222 uA by their ratios. The simulated supply at tt is 200.5 uA, because every nfet mirror
-of the reference diode runs at 0.1 V to 0.4 V of drain-source voltage against the diode's gate-source voltage and
-gives about 11 % less than its ratio. This exceeds the 10 % that the supply check of tests/test_conveyor.py allows,
-so that check stands as a listed miss.
+The branches add up to 226 uA by their ratios, and the simulated supply at tt is 211.6 uA, 6.4 % lower, because
+the output sinks run at less drain-source voltage than the reference diode. tests/test_conveyor.py holds the two
+within 10 %.
 
 The figures below come from `signoff run signoff/multiplier.toml`, on the schematic, at the locked corners with
 their passives. The supply is taken at 1.8 V at every corner.
 
-| Corner | Supply (uA) | X gain error (%) | Z gain error (%) | X bandwidth (MHz) | Peak ratio | Ringing (%) | Peaking (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | 200.5 | 2.08 | 0.068 | 53.0 | 1.93 | 0.11 | 0.07 |
-| ss_hot | 202.4 | 1.46 | 0.112 | 36.8 | 2.61 | 0.25 | 0 |
-| ff_cold | 197.4 | 4.80 | 0.090 | 62.9 | 1.29 | 0.44 | 1.62 |
-| sf | 200.0 | 2.12 | 0.066 | 52.4 | 1.84 | 0.15 | 0.23 |
-| fs | 201.0 | 2.11 | 0.072 | 54.0 | 2.04 | 0.10 | 0 |
+| Corner | Supply (uA) | X gain error (%) | Z gain error (%) | X bandwidth (MHz) | Peak ratio | Ringing (%) | Peaking (dB) | X resistance (Ohm) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 211.6 | 0.29 | 0.106 | 94.4 | 1.93 | 0.16 | 0.23 | 0.61 |
+| ss_hot | 213.3 | 0.23 | 0.119 | 66.4 | 2.60 | 0.24 | 0 | 0.87 |
+| ff_cold | 208.9 | 0.67 | 0.130 | 125.7 | 1.28 | 0.10 | 1.45 | 0.48 |
+| sf | 211.1 | 0.40 | 0.102 | 94.8 | 1.83 | 0.17 | 0.46 | 0.65 |
+| fs | 212.1 | 0.25 | 0.111 | 92.3 | 2.03 | 0.15 | 0 | 0.59 |
 
-The offset over the 40 mismatch samples of the sign-off has a sigma of 7.45 mV. The supply, Z gain, peak and
-settling rows are met at every corner. The X gain, X bandwidth and offset rows are missed and stand in
-signoff/pending with these figures. The X bandwidth at ss_hot falls from 49 MHz in the study to 37 MHz in the
-sign-off, which takes the MIM capacitance at its high corner.
+The supply, X gain, Z gain, peak and settling rows are met at every locked corner. The X bandwidth is met at four
+corners and missed at ss_hot, where the sign-off takes the MIM capacitance at its high corner (84.7 MHz in the
+study, 66.4 MHz in the sign-off). The offset over the 40 mismatch samples of the sign-off has a sigma of 10.8 mV,
+far over the 1.1 mV row, because the smaller mirror and difference pairs that bought the loop its margin match
+worse. Both misses stand in signoff/pending with these figures.
 
 Under mismatch the Z gain scatters by 1.7 % to 2 % sigma at mid-range (20 samples at tt, in the class-A candidate
 with and without the equalisers alike), against the 0.2 % that the feedthrough budget allows for the Z gain
-mismatch of the two conveyors. The likely source is the short PMOS output sources (L = 0.5 um). No run has yet
-found the devices, and no row of the conveyor holds it; the locked feedthrough rows of the multiplier will.
+mismatch of the two conveyors. The likely source is the short PMOS output sources. No run has yet found the
+devices, and no row of the conveyor holds it; the locked feedthrough rows of the multiplier will.
 
 ### Second design
 
@@ -202,12 +214,14 @@ which a follower's gain leaves 1 %.
 
 | Case | Xp follower | Xn follower |
 |---|---|---|
-| tt, 27 C, 1.8 V | above 0.65 V | 0.470 V |
-| ss, -40 C, 1.71 V | 0.635 V | 0.385 V |
-| sf, -40 C, 1.71 V | 0.595 V | 0.365 V |
-| fs, -40 C, 1.71 V | above 0.65 V | 0.425 V |
-| ff, 85 C, 1.71 V | above 0.65 V | 0.475 V |
+| tt, 27 C, 1.8 V | above 0.65 V | 0.565 V |
+| ss, -40 C, 1.71 V | above 0.65 V | 0.380 V |
+| sf, -40 C, 1.71 V | 0.615 V | 0.365 V |
+| fs, -40 C, 1.71 V | above 0.65 V | 0.445 V |
+| ff, 85 C, 1.71 V | above 0.65 V | 0.580 V |
 
-The Xn follower closes first in every case. Its input Xn falls as Y rises, so at the top of the range the fold
-nodes of its difference stage sink near 0.11 V and the fold sinks leave saturation. At the cold crossings the
-range closes below the full-scale Y of 0.5 V, and at sf, -40 C, 1.71 V only 15 mV above VCM.
+The Xn follower closes first in every case. Its input Xn falls as Y rises, and at the top of the range its
+difference pair on Xn and its cascoded tail run out of headroom below vdd. At tt and ff, 85 C the range reaches
+past the full-scale Y of 0.5 V. At the cold crossings at 1.71 V it closes below 0.5 V, and at sf, -40 C, 1.71 V
+only 15 mV above VCM, so the block is not yet usable at the low-supply cold corners of the specification's range.
+The crossing study in signoff/pending holds this.
