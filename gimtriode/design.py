@@ -29,7 +29,7 @@ class Size:
 
     @property
     def model(self):
-        return f"sky130_fd_pr__{self.device}"
+        return f"sky130_fd_pr__{CAPACITOR}" if self.device == CAPACITOR else kit.device(self.device).model
 
 
 @dataclasses.dataclass(frozen=True)
