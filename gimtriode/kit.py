@@ -1,5 +1,7 @@
 import dataclasses
+import functools
 import os
+import re
 from pathlib import Path
 
 
@@ -31,6 +33,25 @@ PROCESSES = ("tt", "ff", "ss", "sf", "fs")
 
 
 @dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+# the locked corners of the specification, and the crossings of its ranges (1.71 V to 1.89 V, -40 C to 85 C)
+CORNERS = (Corner("tt", "tt", 27, 1.8), Corner("ss_hot", "ss", 85, 1.71), Corner("ff_cold", "ff", -40, 1.89),
+           Corner("sf", "sf", 27, 1.8), Corner("fs", "fs", 27, 1.8))
+CROSSINGS = (Corner("ss_cold", "ss", -40, 1.71), Corner("sf_cold", "sf", -40, 1.71),
+             Corner("fs_cold", "fs", -40, 1.71), Corner("ff_hot", "ff", 85, 1.71))
+
+# nominal area capacitance of cap_mim_m3_1 and the growth of each side in the kit's model
+MIM_DENSITY = 2e-15
+MIM_GROWTH = 0.15
+
+
+@dataclasses.dataclass(frozen=True)
 class Kit:
     name: str
     root: Path
@@ -58,6 +79,24 @@ class Kit:
 
     def lib_line(self, process, mismatch=False):
         return f".lib {self.model_library} {self.section(process, mismatch)}"
+
+    def matching(self, name):
+        """Threshold mismatch of a device in V um: sigma of one device is this over sqrt(W L)."""
+        device(name)
+        figures = _matching(self.model_library.parent / "continuous" / "models_global.spice")
+        if name not in figures:
+            raise KitError(f"the kit's models give no threshold mismatch of {name}")
+        return figures[name]
+
+
+@functools.cache
+def _matching(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise KitError(f"the kit's matching figures cannot be read: {error}") from None
+    found = re.findall(r"^\+\s*sw_mm_vth0_sky130_fd_pr__(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)
+    return {name: float(value) for name, value in found}
 
 
 def pdk_root():

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from gimtriode import kit
@@ -64,3 +66,63 @@ def test_garbled_size_stops():
 def test_unknown_device_names_the_known_ones():
     with pytest.raises(kit.KitError, match="unknown device 'nfet_3v3'.*nfet_01v8_lvt"):
         kit.device("nfet_3v3")
+
+
+def test_locked_corners_and_crossings():
+    assert [corner.name for corner in kit.CORNERS] == ["tt", "ss_hot", "ff_cold", "sf", "fs"]
+    assert [corner.name for corner in kit.CROSSINGS] == ["ss_cold", "sf_cold", "fs_cold", "ff_hot"]
+    assert kit.CORNERS[0] == kit.Corner("tt", "tt", 27, 1.8)
+    assert kit.CORNERS[1] == kit.Corner("ss_hot", "ss", 85, 1.71)
+    assert kit.CORNERS[2] == kit.Corner("ff_cold", "ff", -40, 1.89)
+    for corner in kit.CORNERS + kit.CROSSINGS:
+        assert corner.process in kit.PROCESSES
+        assert corner.temp in (-40, 27, 85)
+        assert 1.71 <= corner.vdd <= 1.89
+    assert len({(c.process, c.temp, c.vdd) for c in kit.CORNERS + kit.CROSSINGS}) == 9
+
+
+@pytest.mark.parametrize("name, figure", [("nfet_01v8", 3.356e-3), ("nfet_01v8_lvt", 5.456e-3),
+                                          ("pfet_01v8", 5.856e-3)])
+def test_matching_is_read_from_the_kit(name, figure):
+    assert kit.find().matching(name) == pytest.approx(figure, rel=1e-12)
+
+
+def test_matching_of_an_unknown_device_stops():
+    with pytest.raises(kit.KitError, match="unknown device 'nokit_nfet'"):
+        kit.find().matching("nokit_nfet")
+
+
+def stand_in_kit(tmp_path, monkeypatch, models=None):
+    root = tmp_path / "sky130A" / "libs.tech"
+    (root / "combined" / "continuous").mkdir(parents=True)
+    (root / "magic").mkdir()
+    (root / "combined" / "sky130.lib.spice").write_text("* stand-in\n")
+    (root / "magic" / "sky130A.magicrc").write_text("# stand-in\n")
+    if models is not None:
+        (root / "combined" / "continuous" / "models_global.spice").write_text(models)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return kit.find()
+
+
+def test_matching_of_a_device_the_models_leave_out_stops(tmp_path, monkeypatch):
+    found = stand_in_kit(tmp_path, monkeypatch, ".param\n+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 4.0e-03 ;  Nmos VT\n"
+                                                "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt_extra = 1.0e-03\n")
+    assert found.matching("nfet_01v8") == pytest.approx(4e-3)
+    for name in ("nfet_01v8_lvt", "pfet_01v8"):
+        with pytest.raises(kit.KitError, match=f"the kit's models give no threshold mismatch of {name}"):
+            found.matching(name)
+
+
+def test_matching_without_the_models_file_stops(tmp_path, monkeypatch):
+    found = stand_in_kit(tmp_path, monkeypatch)
+    with pytest.raises(kit.KitError, match="the kit's matching figures cannot be read"):
+        found.matching("nfet_01v8")
+
+
+def test_mim_figures_are_the_kit_nominal():
+    text = (kit.find().model_library.parent / "continuous" / "parameters_cap_nom.spice").read_text()
+    density = re.search(r"^\.param sw_cap_mim_ca = \{([-+0-9.eE]+)\+corner_factor\*0\.0\}", text, re.M)
+    growth = re.search(r"^\.param sw_cap_mim_dw = \{([-+0-9.eE]+)\+corner_factor\*0\.0\}", text, re.M)
+    assert density and growth, "the kit's nominal MIM parameters are not where they were"
+    assert kit.MIM_DENSITY == pytest.approx(float(density[1]), rel=1e-12)
+    assert kit.MIM_GROWTH == pytest.approx(float(growth[1]) * 1e6, rel=1e-12)
