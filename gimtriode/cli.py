@@ -2,20 +2,36 @@ import argparse
 import sys
 
 from . import design as design_file
-from . import gmid, kit, render, spice
+from . import gmid, kit, render, sim, sizing, spice
+
+
+def size(args):
+    design = design_file.load(args.design)
+    record = sizing.size(design, args.tables)
+    print(sizing.report(record))
+    print(f"wrote {sizing.write(record, design.record_path)}")
+
+
+def sized(path):
+    design = design_file.load(path)
+    return design, sizing.read(design.record_path)
 
 
 def netlist(args):
-    design = design_file.load(args.design)
-    for path in render.netlists(design, args.build):
+    for path in render.netlists(*sized(args.design), args.build):
         print(f"wrote {path}")
 
 
 def layout(args):
     from .layout import magic
-    design = design_file.load(args.design)
-    for path in magic.build(design, args.build):
+    for path in magic.build(*sized(args.design), args.build):
         print(f"wrote {path}")
+
+
+def simulate(args):
+    design, record = sized(args.design)
+    results = sim.run(design, record, sim.corners(args.corner), args.build, args.workers)
+    print(sim.table(results, record))
 
 
 def guard_ring(args):
@@ -46,11 +62,19 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(prog="gimtriode")
     commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("size", help="size the design from its specification and the gm/ID tables")
+    command.add_argument("design", nargs="?", default="designs/multiplier.toml")
+    command.add_argument("--tables", default=str(gmid.FOLDER))
+    command.set_defaults(action=size)
     for name, action, text in (("netlist", netlist, "render cells and benches into build/"),
-                               ("layout", layout, "write Magic Tcl and build the .mag and GDS views")):
+                               ("layout", layout, "write Magic Tcl and build the .mag and GDS views"),
+                               ("sim", simulate, "run the dc and noise decks of the multiplier at the corners")):
         command = commands.add_parser(name, help=text)
         command.add_argument("design", nargs="?", default="designs/multiplier.toml")
         command.add_argument("--build", default="build")
+        if name == "sim":
+            command.add_argument("--corner", type=listed(str), default=("tt",))
+            command.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core found)")
         command.set_defaults(action=action)
     command = commands.add_parser("guard-ring", help="check the p-tap ring around every lvt diffusion of a GDS cell")
     command.add_argument("gds")

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import tomllib
 from pathlib import Path
 
@@ -7,18 +8,6 @@ from . import kit
 
 class DesignError(Exception):
     pass
-
-
-@dataclasses.dataclass(frozen=True)
-class Quad:
-    device: str
-    w: float
-    l: float
-    halves: int
-
-    @property
-    def half_w(self):
-        return self.w / self.halves
 
 
 @dataclasses.dataclass(frozen=True)
@@ -35,8 +24,19 @@ class Size:
 @dataclasses.dataclass(frozen=True)
 class Conveyor:
     choice: str
-    k: float
     sizes: dict
+
+
+@dataclasses.dataclass(frozen=True)
+class Target:
+    k: float
+    vdd: float
+    vcm: float
+    vc1: float
+    vc2: float
+    load: float
+    cout: float
+    ibias: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -44,10 +44,13 @@ class Design:
     path: Path
     block: str
     kit: str
-    vcm: float
-    vc1: float
-    quad: Quad
+    target: Target
+    triode: str
     conveyor: Conveyor
+
+    @property
+    def record_path(self):
+        return self.path.with_name(f"{self.path.stem}.sizes.toml")
 
 
 CHOICES = {
@@ -61,17 +64,18 @@ CAPACITOR = "cap_mim_m3_1"
 
 
 KEYS = {
-    "": {"block", "kit", "core", "quad", "conveyor"},
-    "conveyor": {"choice", "k", "sizes"},
-    "core": {"vcm", "vc1"},
-    "quad": {"device", "w", "l", "halves"},
+    "": {"block", "kit", "target", "triode", "conveyor"},
+    "conveyor": {"choice", "sizes"},
+    "target": {"k", "vdd", "vcm", "vc1", "vc2", "load", "cout", "ibias"},
+    "triode": {"device"},
 }
 
 
-def _number(table, key, where):
+def _number(table, key, where, what=None):
     value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise DesignError(f"{where}: '{key}' must be a number, got {value!r}")
+    what = what or f"'{key}'"
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(f"{where}: {what} must be a finite number, got {value!r}")
     return float(value)
 
 
@@ -103,31 +107,41 @@ def load(path):
     for key in ("block", "kit"):
         if not isinstance(data.get(key), str):
             raise DesignError(f"{where}: '{key}' must be a name")
-
-    core = _table(data, "core", where)
-    vcm, vc1 = _number(core, "vcm", where), _number(core, "vc1", where)
-    if not 0 < vcm < vc1:
-        raise DesignError(f"{where}: the core levels need 0 < vcm < vc1, got vcm = {vcm} V and vc1 = {vc1} V")
-
-    table = _table(data, "quad", where)
-    halves = table["halves"]
-    if isinstance(halves, bool) or not isinstance(halves, int) or halves != 2:
-        raise DesignError(f"{where}: [quad] halves must be 2 for the ABBA row, got {halves!r}")
-    quad = Quad(str(table["device"]), _number(table, "w", where), _number(table, "l", where), halves)
+    triode = _table(data, "triode", where)["device"]
     try:
-        kit.check_size(quad.device, quad.half_w, quad.l)
+        part = kit.device(triode)
     except kit.KitError as error:
-        raise DesignError(f"{where}: [quad] {error}") from None
-    return Design(path, data["block"], data["kit"], vcm, vc1, quad, _conveyor(data, where))
+        raise DesignError(f"{where}: [triode] {error}") from None
+    if part.polarity != "n":
+        raise DesignError(f"{where}: [triode] device {triode} is not an NMOS device")
+    return Design(path, data["block"], data["kit"], _target(data, where), triode, _conveyor(data, where))
+
+
+def _target(data, where):
+    table = _table(data, "target", where)
+    values = {key: _number(table, key, where) for key in sorted(KEYS["target"])}
+    for key, unit in (("k", "/V"), ("vdd", "V"), ("load", "Ohm"), ("cout", "F"), ("ibias", "A")):
+        if values[key] <= 0:
+            raise DesignError(f"{where}: [target] {key} must be positive, got {table[key]} {unit}")
+    for key in ("vc1", "vc2"):
+        if values[key] > values["vdd"]:
+            raise DesignError(f"{where}: [target] {key} = {table[key]} V is above vdd = {table['vdd']} V")
+    if not 0 < values["vcm"] < values["vc1"]:
+        raise DesignError(f"{where}: [target] the core levels need 0 < vcm < vc1, got vcm = {table['vcm']} V and "
+                          f"vc1 = {table['vc1']} V")
+    return Target(**values)
 
 
 def _size(role, entry, where):
     if not (isinstance(entry, list) and len(entry) == 3 and isinstance(entry[0], str)):
         raise DesignError(f"{where}: [conveyor.sizes] {role} must be [device, W, L], got {entry!r}")
     device, w, l = entry
+    for what, value in (("W", w), ("L", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DesignError(f"{where}: [conveyor.sizes] {role}: {what} must be a finite number in um, got {value!r}")
     if device == CAPACITOR:
         for what, value in (("W", w), ("L", l)):
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 1 <= value <= 30:
+            if not 1 <= value <= 30:
                 raise DesignError(f"{where}: [conveyor.sizes] {role}: a {CAPACITOR} {what} runs from 1 um to 30 um, "
                                   f"got {value!r}")
     else:
@@ -151,7 +165,4 @@ def _conveyor(data, where):
         raise DesignError(f"{where}: unknown key [conveyor.sizes] {', '.join(unknown)}")
     if missing:
         raise DesignError(f"{where}: [conveyor.sizes] lacks {', '.join(missing)}")
-    k = _number(table, "k", where)
-    if k <= 0:
-        raise DesignError(f"{where}: [conveyor] k must be positive, got {k} /V")
-    return Conveyor(choice, k, {role: _size(role, entry, where) for role, entry in sizes.items()})
+    return Conveyor(choice, {role: _size(role, entry, where) for role, entry in sizes.items()})

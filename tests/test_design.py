@@ -16,34 +16,94 @@ def write(tmp_path, text):
 
 def test_default_design_loads():
     loaded = design.load(ROOT / "designs" / "multiplier.toml")
-    assert loaded.quad.device == "nfet_01v8_lvt"
-    assert loaded.quad.half_w == pytest.approx(loaded.quad.w / 2)
-    assert loaded.quad.w * loaded.quad.l >= 50
-    assert loaded.vcm < loaded.vc1
+    assert loaded.block == "multiplier" and loaded.kit == "sky130A"
+    assert loaded.triode == "nfet_01v8_lvt"
+    assert loaded.target == design.Target(k=0.3, vdd=1.8, vcm=0.35, vc1=1.45, vc2=1.3, load=5000.0, cout=1e-12,
+                                          ibias=10e-6)
+    assert loaded.target.vcm < loaded.target.vc1 <= loaded.target.vdd
+    assert loaded.conveyor.choice == "class_a"
+    assert set(loaded.conveyor.sizes) == design.CHOICES["class_a"]
+    assert loaded.conveyor.sizes["mirror"] == design.Size("pfet_01v8", 2.0, 0.5)
+    assert loaded.conveyor.sizes["compensation"].model == "sky130_fd_pr__cap_mim_m3_1"
+    assert loaded.record_path == ROOT / "designs" / "multiplier.sizes.toml"
+
+
+@pytest.mark.parametrize("change", [
+    ("vc1 = 1.45", "vc1 = 1.8"),
+    ("vc2 = 1.3", "vc2 = 1.8"),
+    ('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 0.42, 0.15]'),
+    ('compensation = ["cap_mim_m3_1", 9, 9]', 'compensation = ["cap_mim_m3_1", 1, 30]'),
+    ('device = "nfet_01v8_lvt"', 'device = "nfet_01v8"'),
+])
+def test_specification_at_a_limit_loads(tmp_path, change):
+    old, new = change
+    assert old in GOOD
+    design.load(write(tmp_path, GOOD.replace(old, new)))
 
 
 @pytest.mark.parametrize("change, message", [
-    (("w = 3.9", "w = 0.82"), "W = 0.41 um is under the kit's minimum"),
-    (("l = 13.0", "l = 0.14"), "L = 0.14 um is under the kit's minimum"),
-    (("halves = 2", "halves = 3"), "halves must be 2"),
-    (("device = \"nfet_01v8_lvt\"", "device = \"nfet_5v0\""), "unknown device 'nfet_5v0'"),
-    (("vcm = 0.35", "vcm = 1.5"), "0 < vcm < vc1"),
-    (("vc1 = 1.45", "vc1 = \"high\""), "'vc1' must be a number"),
-    (("[quad]", "[quad]\nfingers = 4"), r"unknown key \[quad\] fingers"),
-    (("block = ", "colour = \"red\"\nblock = "), "unknown key colour"),
-    (("[core]\nvcm = 0.35\nvc1 = 1.45", ""), r"the table \[core\] is missing"),
-    (("vc1 = 1.45", ""), r"\[core\] lacks vc1"),
-    (('choice = "class_a"', 'choice = "class_c"'), "choice 'class_c' does not exist"),
-    (("k = 0.30", "k = 0"), "k must be positive"),
-    (("k = 0.30", "k = -0.3"), "k must be positive"),
-    (("k = 0.30", 'k = "high"'), "'k' must be a number"),
-    (('mirror = ["pfet_01v8", 2, 0.5]\n', ""), r"\[conveyor.sizes\] lacks mirror"),
-    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 2, 0.5]\nspare = ["pfet_01v8", 5, 1]'), r"unknown key \[conveyor.sizes\] spare"),
+    # conveyor sizes
     (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 0.41, 1]'), "mirror: pfet_01v8: W = 0.41 um is under"),
+    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 2, 0.14]'),
+     "mirror: pfet_01v8: L = 0.14 um is under the kit's minimum"),
+    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", nan, 0.5]'),
+     "mirror: W must be a finite number in um, got nan"),
+    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 2, inf]'),
+     "mirror: L must be a finite number in um, got inf"),
+    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", "2u", 0.5]'), "mirror: W must be a finite number"),
     (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_3v3", 5, 1]'), "mirror: unknown device 'pfet_3v3'"),
     (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = [5, 1]'), r"mirror must be \[device, W, L\]"),
+    (('mirror = ["pfet_01v8", 2, 0.5]\n', ""), r"\[conveyor.sizes\] lacks mirror"),
+    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 2, 0.5]\nspare = ["pfet_01v8", 5, 1]'),
+     r"unknown key \[conveyor.sizes\] spare"),
     (('compensation = ["cap_mim_m3_1", 9, 9]', 'compensation = ["cap_mim_m3_1", 0.9, 10]'), "W runs from 1 um to 30 um"),
-    (('compensation = ["cap_mim_m3_1", 9, 9]', 'compensation = ["cap_mim_m3_1", 10, 30.1]'), "L runs from 1 um to 30 um"),
+    (('compensation = ["cap_mim_m3_1", 9, 9]', 'compensation = ["cap_mim_m3_1", 10, 30.1]'),
+     "L runs from 1 um to 30 um"),
+    (('compensation = ["cap_mim_m3_1", 9, 9]', 'compensation = ["cap_mim_m3_1", nan, 9]'),
+     "compensation: W must be a finite number"),
+
+    # conveyor choice and its table
+    (('choice = "class_a"', 'choice = "class_c"'), "choice 'class_c' does not exist"),
+    (('choice = "class_a"', 'choice = "class_a"\nk = 0.3'), r"unknown key \[conveyor\] k"),
+    (('[conveyor.sizes]', '[conveyor.spares]'), r"unknown key \[conveyor\] spares"),
+
+    # target levels
+    (("vc1 = 1.45", "vc1 = 1.81"), "vc1 = 1.81 V is above vdd = 1.8 V"),
+    (("vc2 = 1.3", "vc2 = 1.81"), "vc2 = 1.81 V is above vdd = 1.8 V"),
+    (("vdd = 1.8", "vdd = 1.44"), "vc1 = 1.45 V is above vdd = 1.44 V"),
+    (("vcm = 0.35", "vcm = 1.5"), "0 < vcm < vc1"),
+    (("vcm = 0.35", "vcm = 1.45"), "0 < vcm < vc1"),
+    (("vcm = 0.35", "vcm = 0"), "0 < vcm < vc1"),
+    (("vc1 = 1.45", 'vc1 = "high"'), "'vc1' must be a finite number"),
+    (("vc1 = 1.45", "vc1 = nan"), "'vc1' must be a finite number, got nan"),
+    (("vc2 = 1.3", "vc2 = true"), "'vc2' must be a finite number, got True"),
+
+    # target scale, load and bias
+    (("k = 0.30", "k = 0"), "k must be positive"),
+    (("k = 0.30", "k = -0.3"), "k must be positive"),
+    (("k = 0.30", 'k = "high"'), "'k' must be a finite number"),
+    (("k = 0.30", "k = inf"), "'k' must be a finite number, got inf"),
+    (("vdd = 1.8", "vdd = 0"), "vdd must be positive"),
+    (("load = 5000.0", "load = 0"), "load must be positive"),
+    (("load = 5000.0", "load = -5000.0"), "load must be positive"),
+    (("cout = 1e-12", "cout = 0"), "cout must be positive"),
+    (("ibias = 10e-6", "ibias = 0"), "ibias must be positive"),
+    (("ibias = 10e-6", "ibias = -10e-6"), "ibias must be positive"),
+    (("vc1 = 1.45\n", ""), r"\[target\] lacks vc1"),
+    (("ibias = 10e-6", "ibias = 10e-6\ngain = 2"), r"unknown key \[target\] gain"),
+
+    # the triode device
+    (('device = "nfet_01v8_lvt"', 'device = "nokit_nfet"'), r"\[triode\] unknown device 'nokit_nfet'"),
+    (('device = "nfet_01v8_lvt"', 'device = "pfet_01v8"'), r"\[triode\] device pfet_01v8 is not an NMOS device"),
+    (('device = "nfet_01v8_lvt"', 'device = "nfet_01v8_lvt"\nw = 3.9'), r"unknown key \[triode\] w"),
+    (('device = "nfet_01v8_lvt"', ""), r"\[triode\] lacks device"),
+
+    # tables and keys
+    (("[triode]\ndevice = \"nfet_01v8_lvt\"", ""), r"the table \[triode\] is missing"),
+    (("[target]", "[aim]"), r"unknown key aim"),
+    (("block = ", "colour = \"red\"\nblock = "), "unknown key colour"),
+    (("block = \"multiplier\"", ""), "'block' must be a name"),
+    (("kit = \"sky130A\"", "kit = 130"), "'kit' must be a name"),
 ])
 def test_bad_specification_stops(tmp_path, change, message):
     old, new = change
@@ -52,11 +112,25 @@ def test_bad_specification_stops(tmp_path, change, message):
         design.load(write(tmp_path, GOOD.replace(old, new)))
 
 
+def test_old_format_is_refused(tmp_path):
+    old = GOOD.replace("[triode]\ndevice = \"nfet_01v8_lvt\"",
+                       "[quad]\ndevice = \"nfet_01v8_lvt\"\nw = 3.9\nl = 13.0\nhalves = 2")
+    with pytest.raises(design.DesignError, match="unknown key quad"):
+        design.load(write(tmp_path, old))
+
+
+def test_missing_target_table(tmp_path):
+    start, end = GOOD.index("[target]"), GOOD.index("# M1, M1'")
+    with pytest.raises(design.DesignError, match=r"the table \[target\] is missing"):
+        design.load(write(tmp_path, GOOD[:start] + GOOD[end:]))
+
+
 def test_missing_file(tmp_path):
-    with pytest.raises(design.DesignError, match="no such specification file"):
+    with pytest.raises(design.DesignError, match="absent.toml: no such specification file"):
         design.load(tmp_path / "absent.toml")
 
 
-def test_garbled_toml(tmp_path):
-    with pytest.raises(design.DesignError, match="not valid TOML"):
-        design.load(write(tmp_path, "block = [unclosed\n"))
+@pytest.mark.parametrize("text", ["block = [unclosed\n", GOOD.replace("vc1 = 1.45", "vc1 = 1.45 V"), GOOD[:-40]])
+def test_garbled_toml(tmp_path, text):
+    with pytest.raises(design.DesignError, match="spec.toml: not valid TOML"):
+        design.load(write(tmp_path, text))
