@@ -2,9 +2,13 @@ from pathlib import Path
 
 import jinja2
 
-from . import kit
+from . import conveyor, kit
+from .design import DesignError
+from .sizing import HALVES, shown
 
 TEMPLATES = Path(__file__).parent / "templates"
+
+CELLS = ("triode_quad", "triode_load", "level_shifter", "dxccii", "multiplier")
 
 
 def environment():
@@ -16,26 +20,25 @@ def number(value):
     return f"{value:.6g}"
 
 
-def shown(path):
-    try:
-        return Path(path).resolve().relative_to(Path.cwd().resolve()).as_posix()
-    except ValueError:
-        return Path(path).name
+def part(device):
+    return {"model": device.model, "w": number(device.finger_w), "l": number(device.l), "fingers": device.fingers}
 
 
-def quad_values(design):
-    quad = design.quad
-    return {"design": shown(design.path), "model": kit.device(quad.device).model,
-            "w": number(quad.half_w), "l": number(quad.l), "vcm": number(design.vcm), "vc1": number(design.vc1), "dv": "0.02"}
+def quad_values(design, record):
+    target, m1 = design.target, record.devices["m1"]
+    if m1.fingers != HALVES:
+        raise DesignError(f"{shown(design.record_path)}: M1 is drawn as {HALVES} halves a side, got {m1.fingers}")
+    return {"design": shown(design.path), "record": shown(design.record_path), "m1": part(record.devices["m1"]),
+            "vcm": number(target.vcm), "vc1": number(target.vc1), "dv": "0.02"}
 
 
-def conveyor_values(design, swing=0.15):
-    values = quad_values(design)
-    vcm, vc1 = design.vcm, design.vc1
-    values.update(swing=number(swing), ibias="10u", step="0.1", iext_max="1m", short_limit=number(0.1 * 2 * swing),
-                  y_low=number(vcm - swing - 0.01), y_high=number(vcm + swing + 0.01),
-                  y_min=number(vcm - swing), y_max=number(vcm + swing), gate_high=number(vc1 + swing),
-                  levels=[number(vc1 - swing), number(vc1), number(vc1 + swing)])
+def conveyor_values(design, record, swing=0.15):
+    values = quad_values(design, record)
+    vcm, vc1 = design.target.vcm, design.target.vc1
+    values.update(swing=number(swing), ibias=f"{number(design.target.ibias * 1e6)}u", step="0.1", iext_max="1m",
+                  short_limit=number(0.1 * 2 * swing), y_low=number(vcm - swing - 0.01),
+                  y_high=number(vcm + swing + 0.01), y_min=number(vcm - swing), y_max=number(vcm + swing),
+                  gate_high=number(vc1 + swing), levels=[number(vc1 - swing), number(vc1), number(vc1 + swing)])
     return values
 
 
@@ -45,6 +48,15 @@ def dxccii_values(design):
     return {"design": shown(design.path), "sizes": sizes}
 
 
+def cell_values(design, record):
+    devices = record.devices
+    values = {"design": shown(design.path), "record": shown(design.record_path),
+              "inverting": conveyor.INVERTING[design.conveyor.choice]}
+    values.update({name: part(device) for name, device in devices.items()})
+    values["sink"] = values["shifter_sink"]
+    return values
+
+
 def write(template, values, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -52,11 +64,16 @@ def write(template, values, path):
     return path
 
 
-def netlists(design, build="build"):
+def netlists(design, record, build="build"):
+    kit.find(design.kit)
     build = Path(build)
-    values, conveyor = quad_values(design), conveyor_values(design)
-    return [write("triode_quad.spice.j2", values, build / "cells" / "triode_quad.spice"),
-            write("dxccii.spice.j2", dxccii_values(design), build / "cells" / "dxccii.spice"),
-            write("quad.sp.j2", values, build / "benches" / "quad.sp"),
-            write("conveyor.sp.j2", conveyor, build / "benches" / "conveyor.sp"),
-            write("conveyor_offset.sp.j2", conveyor, build / "benches" / "conveyor_offset.sp")]
+    cells = cell_values(design, record)
+    values, bench = quad_values(design, record), conveyor_values(design, record)
+    written = [write("triode_quad.spice.j2", values, build / "cells" / "triode_quad.spice")]
+    written += [write(f"{cell}.spice.j2", cells, build / "cells" / f"{cell}.spice")
+                for cell in ("triode_load", "level_shifter", "multiplier")]
+    written += [write("dxccii.spice.j2", dxccii_values(design), build / "cells" / "dxccii.spice"),
+                write("quad.sp.j2", values, build / "benches" / "quad.sp"),
+                write("conveyor.sp.j2", bench, build / "benches" / "conveyor.sp"),
+                write("conveyor_offset.sp.j2", bench, build / "benches" / "conveyor_offset.sp")]
+    return written

@@ -3,9 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from gimtriode import design, render, spice
+from gimtriode import design, render, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "designs" / "multiplier.sizes.toml"
 STAND_IN = (ROOT / "tests" / "cases" / "conveyor_stand_in.spice").read_text()
 DEFAULTS = re.search(r"^\.param .*$", STAND_IN, re.M)[0]
 
@@ -13,9 +14,9 @@ DEFAULTS = re.search(r"^\.param .*$", STAND_IN, re.M)[0]
 @pytest.fixture(scope="module")
 def parts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("conveyor_bench")
-    loaded = design.load(ROOT / "designs" / "multiplier.toml")
-    quad = render.write("triode_quad.spice.j2", render.quad_values(loaded), folder / "triode_quad.spice")
-    bench = render.write("conveyor.sp.j2", render.conveyor_values(loaded), folder / "conveyor.sp")
+    loaded, record = design.load(ROOT / "designs" / "multiplier.toml"), sizing.read(RECORD)
+    quad = render.write("triode_quad.spice.j2", render.quad_values(loaded, record), folder / "triode_quad.spice")
+    bench = render.write("conveyor.sp.j2", render.conveyor_values(loaded, record), folder / "conveyor.sp")
     return folder, quad, bench.read_text()
 
 
@@ -100,8 +101,9 @@ def test_missing_conveyor_fails(parts):
 @pytest.mark.parametrize("offset, expected", [("1m", 1.0), ("-0.5m", -0.5)])
 def test_offset_bench_reads_the_x_differential_offset(parts, offset, expected):
     folder, quad, _ = parts
-    loaded = design.load(ROOT / "designs" / "multiplier.toml")
-    bench = render.write("conveyor_offset.sp.j2", render.conveyor_values(loaded), folder / "conveyor_offset.sp")
+    loaded, record = design.load(ROOT / "designs" / "multiplier.toml"), sizing.read(RECORD)
+    bench = render.write("conveyor_offset.sp.j2", render.conveyor_values(loaded, record),
+                         folder / "conveyor_offset.sp")
     cell = folder / f"offset_{expected}.spice"
     cell.write_text(STAND_IN.replace(DEFAULTS, DEFAULTS + f" os={offset}"))
     title, _, body = bench.read_text().partition("\n")

@@ -4,13 +4,13 @@ from pathlib import Path
 import pytest
 
 from gimtriode import design as design_file
-from gimtriode import render, spice
+from gimtriode import render, sizing, spice
 
 DESIGN = Path(__file__).resolve().parent.parent / "designs" / "multiplier.toml"
 
-# triode parameters of a 1.95 um by 13 um half at tt, 27 C, Vsb = vcm (tests/cases/quad_hand.sp)
-KP = 237.9e-6
-VTN = 0.4643
+# triode parameters of a 2 um by 14 um half at tt, 27 C, Vsb = vcm (tests/cases/quad_hand.sp)
+KP = 238.3e-6
+VTN = 0.4640
 
 TOLERANCE = 0.10
 
@@ -39,17 +39,23 @@ def design():
 
 
 @pytest.fixture(scope="module")
-def bench(design, tmp_path_factory):
+def record(design):
+    return sizing.read(design.record_path)
+
+
+@pytest.fixture(scope="module")
+def bench(design, record, tmp_path_factory):
     folder = tmp_path_factory.mktemp("quad")
-    built = {path.name: path for path in render.netlists(design, folder / "build")}
+    built = {path.name: path for path in render.netlists(design, record, folder / "build")}
     cell, deck = built["triode_quad.spice"], built["quad.sp"]
     title, _, body = deck.read_text().partition("\n")
     return spice.run(f"{title}\n.include {cell.resolve()}\n{body}", folder / "runs", "quad", "tt", temp=27)
 
 
 @pytest.fixture(scope="module")
-def hand(design):
-    return side_conductance(KP, VTN, design.quad.w, design.quad.l, design.vc1, design.vcm)
+def hand(design, record):
+    m1 = record.devices["m1"]
+    return side_conductance(KP, VTN, m1.w, m1.l, design.target.vc1, design.target.vcm)
 
 
 def test_hand_conductance_of_m1_matches_op_of_the_schematic(bench, hand):
@@ -67,9 +73,10 @@ def test_comparison_fails_for_half_the_conductance(bench, hand):
 
 
 def test_comparison_fails_for_w_and_l_swapped(bench, design):
-    quad = design.quad
-    assert quad.w / quad.l == pytest.approx(0.3)
-    swapped = side_conductance(KP, VTN, quad.l, quad.w, design.vc1, design.vcm)
+    m1 = sizing.read(design.record_path).devices["m1"]
+    assert (m1.w, m1.l) == pytest.approx((4.0, 14.0))
+    target = design.target
+    swapped = side_conductance(KP, VTN, m1.l, m1.w, target.vc1, target.vcm)
     assert not agree(swapped, simulated_side(bench))
 
 
@@ -91,6 +98,6 @@ def test_comparison_refuses_garbled_values(predicted, simulated):
 
 def test_bench_without_the_figure_fails():
     with pytest.raises(ValueError, match="g1_us"):
-        simulated_side({"g1p_us": 45.78})
+        simulated_side({"g1p_us": 43.71})
     with pytest.raises(ValueError, match="nothing"):
         simulated_side({})

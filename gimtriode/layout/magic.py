@@ -44,12 +44,12 @@ def run(script, outputs, log, kit_name="sky130A"):
     return outputs
 
 
-def build(design, build="build"):
+def build(design, record, build="build"):
     build = Path(build)
     folder = build / "layout"
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{quad.CELL}.tcl"
-    script.write_text(quad.tcl(design))
+    script.write_text(quad.tcl(design, record))
     outputs = [build / "mag" / f"{quad.CELL}.mag", build / "gds" / f"{quad.CELL}.gds"]
     run(script, outputs, folder / f"{quad.CELL}.magic.log", design.kit)
     return [script, *outputs]

@@ -4,7 +4,7 @@ nfet_01v8_lvt halves of M1 with mismatch, conductance against the threshold shif
 .subckt half g
 vd d 0 0.36
 vs s 0 0.34
-xm d g s 0 sky130_fd_pr__nfet_01v8_lvt w=1.95 l=13
+xm d g s 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=14
 .ends half
 vg g 0 1.45
 x1 g half
