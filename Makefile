@@ -2,11 +2,13 @@ PYTHON ?= python3
 DESIGN ?= designs/multiplier.toml
 GIMTRIODE = $(PYTHON) -m gimtriode.cli
 STAMP = build/.installed
+TABLES = build/gmid/.built
 WORKERS ?=
+CORNERS ?= tt,ff,ss,sf,fs
 
-.PHONY: all setup netlist layout views unchanged guard-ring tables test signoff check clean
+.PHONY: all setup size netlist layout views unchanged guard-ring tables test sim signoff check clean
 
-all: setup netlist layout
+all: setup size netlist layout
 	@echo "built from $(DESIGN):"
 	@find build/cells build/benches build/layout build/mag build/gds -type f ! -name '*.log' | sort
 
@@ -15,6 +17,10 @@ setup: $(STAMP)
 $(STAMP): pyproject.toml
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[test]"
 	@mkdir -p build && touch $@
+
+# the sizing record is written beside the design and committed, so a build that changes it shows in git
+size: setup tables
+	$(GIMTRIODE) size $(DESIGN)
 
 netlist: setup
 	$(GIMTRIODE) netlist $(DESIGN)
@@ -37,9 +43,15 @@ unchanged:
 guard-ring: layout
 	$(GIMTRIODE) guard-ring build/gds/triode_quad.gds --cell triode_quad
 
-# one ngspice run a core found, or WORKERS runs at once
-tables: setup
+# one ngspice run a core found, or WORKERS runs at once; the tables follow the code that sweeps the devices
+tables: setup $(TABLES)
+
+$(TABLES): gimtriode/gmid.py gimtriode/spice.py gimtriode/kit.py
 	$(GIMTRIODE) tables $(if $(WORKERS),--workers $(WORKERS))
+	@touch $@
+
+sim: setup
+	$(GIMTRIODE) sim $(DESIGN) --corner $(CORNERS) $(if $(WORKERS),--workers $(WORKERS))
 
 test: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider
@@ -48,11 +60,12 @@ signoff: setup
 	signoff run signoff/multiplier.toml
 
 check: setup
+	@bash scripts/timed.sh "gm/ID tables" $(MAKE) --no-print-directory tables
+	@bash scripts/timed.sh "size the design" $(MAKE) --no-print-directory size
 	@bash scripts/timed.sh "render netlists" $(MAKE) --no-print-directory netlist
 	@bash scripts/timed.sh "draw layouts" $(MAKE) --no-print-directory layout
 	@bash scripts/timed.sh "committed files unchanged" $(MAKE) --no-print-directory unchanged
 	@bash scripts/timed.sh "guard-ring check" $(MAKE) --no-print-directory guard-ring
-	@bash scripts/timed.sh "gm/ID tables" $(MAKE) --no-print-directory tables
 	@bash scripts/timed.sh "unit tests" $(MAKE) --no-print-directory test
 	@bash scripts/timed.sh "signoff run signoff/multiplier.toml" $(MAKE) --no-print-directory signoff
 	@echo "open items (signoff/pending):"
