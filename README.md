@@ -4,28 +4,34 @@ gimtriode turns a specification into device sizes, SPICE netlists, ngspice testb
 DXCCII circuits with triode-MOSFET loads on the SKY130 1.8 V devices (nfet_01v8, pfet_01v8 and nfet_01v8_lvt).
 The proving block is the fully balanced two-DXCCII multiplier of Section III of "DXCCII-Based Four-Quadrant
 Analog Multipliers Using Triode MOSFETs". The cells built so far are the triode quad, the common-centroid row of M1
-and M1' that carries the product, drawn through layout, and the DXCCII conveyor at schematic level.
+and M1' that carries the product, drawn through layout, and at schematic level the DXCCII conveyor, the level
+shifters, the triode load and the multiplier that joins them.
 
 ## Set-up and use
 
 On a fresh machine, two commands do all the set-up:
 
-    make          # installs the package, then renders and lays out the default design, designs/multiplier.toml
+    make          # installs the package, builds the gm/ID tables, sizes designs/multiplier.toml, renders and lays it out
     make check    # renders every view from source, runs the unit tests and the sign-off, prints the open items
 
-`make` installs the package with its test extra into the Python that `PYTHON` names (python3 by default) and
-lists what it built under build/. `make check` is what CI runs (.ci/run).
+`make` installs the package with its test extra into the Python that `PYTHON` names (python3 by default), prints the
+sizing table with its predictions and margins, and lists what it built under build/. `make check` is what CI runs
+(.ci/run). `make sim` runs the multiplier's own dc and noise decks at the five locked corners and prints each figure
+beside the prediction of the sizing record.
 
 | Command | Result |
 |---|---|
 | `gimtriode tables` | gm/ID tables of nfet_01v8, pfet_01v8 and nfet_01v8_lvt at five processes and three temperatures in build/gmid |
-| `gimtriode netlist designs/multiplier.toml` | build/cells/*.spice and build/benches/*.sp from the templates |
+| `gimtriode size designs/multiplier.toml` | the sizing record designs/multiplier.sizes.toml, with the printed sizes, predictions, margins and budgets |
+| `gimtriode netlist designs/multiplier.toml` | build/cells/*.spice and build/benches/*.sp from the templates and the sizing record |
 | `gimtriode layout designs/multiplier.toml` | build/layout/*.tcl, then build/mag and build/gds through Magic |
+| `gimtriode sim designs/multiplier.toml --corner tt,ff,ss,sf,fs` | k, DC error, supply and 1 MHz noise of the multiplier by ngspice at each corner, beside the predictions |
 | `gimtriode guard-ring build/gds/triode_quad.gds` | the guard-ring check of the quad's GDS |
 | `make views` | copies build/cells, build/benches and build/layout to the committed cells/, benches/ and layout/ |
 
-Generators write only into build/. The committed views in cells/, benches/ and layout/ change only through
-`make views`, and the sign-off holds each of them equal to a fresh build.
+Generators write only into build/, except the sizing record, which `gimtriode size` writes beside its specification.
+The committed views in cells/, benches/ and layout/ change only through `make views`, and the sign-off holds each of
+them equal to a fresh build. `make check` stops when a build changes a committed file, the sizing record included.
 
 The tables take the longest of these steps. Timed as a whole process over 2 runs
 on this machine of 8 cores, `python3 -m gimtriode.cli tables --workers 2` took a median of 182 s of wall time
@@ -43,8 +49,8 @@ everything that failed is an open item of signoff/pending, which `make check` pr
 
 | Folder | Contents |
 |---|---|
-| gimtriode/ | the package: kit paths, design loading, templates, the Magic writers and the guard-ring check |
-| designs/ | specification files |
+| gimtriode/ | the package: kit paths, the gm/ID tables, the design equations, sizing, noise prediction, templates, the batch runs, the Magic writers and the guard-ring check |
+| designs/ | specification files and the sizing records generated from them |
 | cells/, benches/, layout/ | committed views, copied from build/ by `make views` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | docs/ | design notes and the review table |

@@ -155,19 +155,20 @@ the output sinks run at less drain-source voltage than the reference diode. test
 within 10 %.
 
 The figures below come from `signoff run signoff/multiplier.toml`, on the schematic, at the locked corners with
-their passives. The supply is taken at 1.8 V at every corner.
+their passives, with the quad of the sizing record (4.0 um by 14 um a side) as the X load. The supply is taken at
+1.8 V at every corner.
 
 | Corner | Supply (uA) | X gain error (%) | Z gain error (%) | X bandwidth (MHz) | Peak ratio | Ringing (%) | Peaking (dB) | X resistance (Ohm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 211.6 | 0.29 | 0.106 | 94.4 | 1.93 | 0.16 | 0.23 | 0.61 |
-| ss_hot | 213.3 | 0.23 | 0.119 | 66.4 | 2.60 | 0.24 | 0 | 0.87 |
-| ff_cold | 208.9 | 0.67 | 0.130 | 125.7 | 1.28 | 0.10 | 1.45 | 0.48 |
-| sf | 211.1 | 0.40 | 0.102 | 94.8 | 1.83 | 0.17 | 0.46 | 0.65 |
-| fs | 212.1 | 0.25 | 0.111 | 92.3 | 2.03 | 0.15 | 0 | 0.59 |
+| tt | 211.6 | 0.28 | 0.106 | 95.3 | 2.02 | 0.16 | 0.44 | 0.61 |
+| ss_hot | 213.3 | 0.23 | 0.126 | 71.1 | 2.73 | 0.24 | 0 | 0.87 |
+| ff_cold | 208.9 | 0.65 | 0.126 | 126.7 | 1.34 | 0.10 | 1.78 | 0.48 |
+| sf | 211.1 | 0.39 | 0.102 | 95.8 | 1.92 | 0.17 | 0.71 | 0.65 |
+| fs | 212.1 | 0.25 | 0.112 | 93.4 | 2.13 | 0.15 | 0.06 | 0.59 |
 
 The supply, X gain, Z gain, peak and settling rows are met at every locked corner. The X bandwidth is met at four
 corners and missed at ss_hot, where the sign-off takes the MIM capacitance at its high corner (84.7 MHz in the
-study, 66.4 MHz in the sign-off). The offset over the 40 mismatch samples of the sign-off has a sigma of 10.8 mV,
+study, 71.1 MHz in the sign-off). The offset over the 40 mismatch samples of the sign-off has a sigma of 10.8 mV,
 far over the 1.1 mV row, because the smaller mirror and difference pairs that bought the loop its margin match
 worse. Both misses stand in signoff/pending with these figures.
 

@@ -2,14 +2,12 @@
 
 The quad holds the triode devices M1 and M1' of the multiplier. M1 is connected across the X terminals
 of conveyor A and M1' across those of conveyor B. Each side is an nfet_01v8_lvt drawn as two parallel
-halves of 1.95 um by 13 um, and the four halves sit in one row in the order M1, M1', M1', M1 between two
+halves of 2 um by 14 um, and the four halves sit in one row in the order M1, M1', M1', M1 between two
 dummies. The body of every device is on vss. The gates carry the second input on the DC level VC1, and
 the channel ends sit at the core common mode VCM.
 
-The sides were 8 um by 10 um until the conveyor topology study chose class-A X and Z stages. These
-stages idle above 1.25 times the M1 peak at ff_cold, so the peak of M1 had to come down while the gate
-area stays above the floor of 50 um2 a side. A W/L of 0.30 at L = 13 um brings the peak down to about
-a third and keeps 50.7 um2 a side.
+The sizes are chosen by `gimtriode size` from the specification and the gm/ID tables, and they stand in
+the generated sizing record (designs/multiplier.sizes.toml).
 
 ## Ports
 
@@ -25,12 +23,24 @@ a third and keeps 50.7 um2 a side.
 | Quantity | Value |
 |---|---|
 | device | nfet_01v8_lvt |
-| W a side | 3.9 um, as two halves of 1.95 um |
-| L | 13 um |
-| W/L | 0.30 |
-| gate area a side | 50.7 um2 |
+| W a side | 4.0 um, as two halves of 2.0 um |
+| L | 14 um |
+| W/L | 0.286 |
+| gate area a side | 56 um2 |
 | VCM | 0.35 V |
 | VC1 | 1.45 V |
+
+The sizing procedure first takes beta1 from the k target as beta1 = k / (gs R_M2). With k = 0.30 /V,
+the load R_M2 = 5 kOhm and the shifter gain gs = 0.8475 that the record gives at tt, beta1 comes to
+70.8 uA/V2. The procedure then reads the straight line of the triode conductance through VC1 - 0.15 V
+and VC1 + 0.15 V at each length of the gm/ID tables, and takes the shortest length at which the width
+for that beta1 gives a side of at least 50 um2, the gate-area floor of the feedthrough budget in
+"gimtriode architecture" (section "Budgets"). At 13 um the width comes to two halves of 1.86 um, which
+is only 48.4 um2 a side, so the procedure takes 14 um, where the width rounds to two halves of 2.0 um.
+
+The tables are swept at W = 4 um, and the procedure scales their conductance with the width. The drawn
+half is 2 um wide, and the kit's model gives it a lower KP. The record predicts beta1 = 70.87 uA/V2 at
+tt, while the halves give 68.09 uA/V2 (Table 2), which is 3.9 % less.
 
 ## Triode parameters
 
@@ -38,10 +48,10 @@ With a small drain-source voltage the conductance of a side is G = beta (VG - VS
 beta = KP W/L. This is equation (1) of "DXCCII-Based Four-Quadrant Analog Multipliers Using Triode
 MOSFETs" (Section I) with the source at VS rather than at ground.
 
-The deck tests/cases/quad_hand.sp sweeps the gate of one 1.95 um by 13 um half with its channel ends
+The deck tests/cases/quad_hand.sp sweeps the gate of one 2 um by 14 um half with its channel ends
 10 mV either side of VS and its body on vss. KP and VTn at VS = VCM are taken from the straight line
 through the conductance at VG = 1.30 V and 1.60 V, the gate range of a 0.15 V swing of in2 on VC1. KP is
-referred to the W/L of the half, so beta1 of a side is KP times 3.9/13. Both figures depend on the
+referred to the W/L of the half, so beta1 of a side is KP times 4/14. Both figures depend on the
 size of the half in the kit's model, so they must be taken again whenever the half is resized.
 
 The threshold at the drain end (VS = VCM + 0.15 V = 0.50 V) serves condition (11). It is extrapolated
@@ -57,12 +67,12 @@ G1 by ngspice is twice the conductance of the half at VG = 1.45 V (g_half_us).
 
 | Corner | Process, temperature | KP (uA/V2) | VTn at 0.35 V (mV) | VTn at 0.50 V (mV) | G1 by ngspice (uS) |
 |---|---|---|---|---|---|
-| tt | tt, 27 C | 237.9 | 464.3 | 538.9 | 45.78 |
-| ss_hot | ss, 85 C | 169.4 | 431.6 | 517.4 | 34.25 |
-| ff_cold | ff, -40 C | 376.0 | 504.2 | 572.3 | 67.94 |
-| sf | sf, 27 C | 239.4 | 433.0 | 511.8 | 48.31 |
-| fs | fs, 27 C | 236.4 | 495.9 | 566.0 | 43.26 |
-| ss, -40 C | ss, -40 C (crossing) | 353.9 | 548.3 | 610.2 | 59.26 |
+| tt | tt, 27 C | 238.3 | 464.0 | 538.6 | 43.71 |
+| ss_hot | ss, 85 C | 169.8 | 431.2 | 517.0 | 32.72 |
+| ff_cold | ff, -40 C | 376.6 | 503.9 | 572.1 | 64.84 |
+| sf | sf, 27 C | 239.8 | 432.7 | 511.6 | 46.12 |
+| fs | fs, 27 C | 236.9 | 495.5 | 565.6 | 41.31 |
+| ss, -40 C | ss, -40 C (crossing) | 354.9 | 547.8 | 609.9 | 56.65 |
 
 ## Hand calculation
 
@@ -70,40 +80,39 @@ With in1 and in2 at zero, at tt:
 
 | Quantity | Formula | Value at tt |
 |---|---|---|
-| beta1 | KP W/L | 71.36 uA/V2 |
+| beta1 | KP W/L | 68.09 uA/V2 |
 | Vov1 | VC1 - VCM - VTn | 0.636 V |
-| G1 | beta1 Vov1 | 45.36 uS |
-| R_M1 | 1 / G1 | 22.05 kOhm |
-| k | gs R_M2 beta1 | 0.30 /V |
-| peak current of M1 | in1,d beta1 (Vov1 + in2,d / 2) | 16.82 uA |
+| G1 | beta1 Vov1 | 43.31 uS |
+| R_M1 | 1 / G1 | 23.09 kOhm |
+| k | gs R_M2 beta1 | 0.29 /V |
+| peak current of M1 | in1,d beta1 (Vov1 + in2,d / 2) | 16.06 uA |
 
 k is taken with the level-shifter gain gs = 0.85 and R_M2 = 5 kOhm ("gimtriode architecture", sections
-"Headroom and the common mode" and "Budgets"). At tt it comes to 0.30 /V, which is below the earlier
-range of 0.5 /V to 1 /V. Over the corners of Table 2 it runs from 0.22 /V at ss_hot to 0.48 /V at
-ff_cold. The peak current is taken at the full-scale point in1,d = in2,d = 0.3 V. The level shifters
-reduce in1,d at the core to gs times its value at the pins, so the peak figure is an upper bound.
+"Headroom and the common mode" and "Budgets"). At tt it comes to 0.29 /V, slightly below the target of
+0.30 /V because the drawn halves have a lower KP than the tables. With R_M2 held at 5 kOhm, k would
+run from 0.21 /V at ss_hot to 0.46 /V at ff_cold over the corners of Table 2. The peak current is taken
+at the full-scale point in1,d = in2,d = 0.3 V. The level shifters reduce in1,d at the core to gs times
+its value at the pins, so the peak figure is an upper bound.
 
 The hand figure G1 is the straight line through the two gate points. The conductance bows 0.9 % above
-that line at VC1 (bow_pct of tests/cases/quad_hand.sp), and the quad bench gives G(M1) = 45.78 uS at
+that line at VC1 (bow_pct of tests/cases/quad_hand.sp), and the quad bench gives G(M1) = 43.71 uS at
 tt on the schematic (`signoff sim signoff/multiplier.toml quad --corner tt --schematic`), 0.9 % above
-the hand figure. On the extracted quad, `signoff run signoff/multiplier.toml` gives G(M1) = 45.66 uS at
-tt and 34.19 uS to 67.69 uS over the five locked corners. The test tests/test_quad.py holds the hand
-figure against ngspice .op of the rendered schematic within 10 %, which catches a factor of 2 and W and
-L swapped.
+the hand figure. The test tests/test_quad.py holds the hand figure against ngspice .op of the
+rendered schematic within 10 %, which catches a factor of 2 and W and L swapped.
 
 Table 2 repeats the calculation at each corner from the parameters of Table 1.
 
 | Corner | beta1 (uA/V2) | Vov1 (V) | G1 by hand (uS) | G1 by ngspice (uS) | R_M1 (kOhm) | peak current (uA) |
 |---|---|---|---|---|---|---|
-| tt | 71.36 | 0.636 | 45.36 | 45.78 | 22.05 | 16.82 |
-| ss_hot | 50.83 | 0.668 | 33.97 | 34.25 | 29.43 | 12.48 |
-| ff_cold | 112.81 | 0.596 | 67.21 | 67.94 | 14.88 | 25.24 |
-| sf | 71.81 | 0.667 | 47.90 | 48.31 | 20.88 | 17.60 |
-| fs | 70.93 | 0.604 | 42.85 | 43.26 | 23.34 | 16.05 |
-| ss, -40 C | 106.17 | 0.552 | 58.58 | 59.26 | 17.07 | 22.35 |
+| tt | 68.09 | 0.636 | 43.31 | 43.71 | 23.09 | 16.06 |
+| ss_hot | 48.53 | 0.669 | 32.45 | 32.72 | 30.81 | 11.92 |
+| ff_cold | 107.60 | 0.596 | 64.15 | 64.84 | 15.59 | 24.09 |
+| sf | 68.52 | 0.667 | 45.72 | 46.12 | 21.87 | 16.80 |
+| fs | 67.68 | 0.605 | 40.92 | 41.31 | 24.44 | 15.32 |
+| ss, -40 C | 101.41 | 0.552 | 56.00 | 56.65 | 17.86 | 21.36 |
 
-The largest peak current is 25.24 uA at ff_cold, below the 64 uA assumed in the supply budget of the
-architecture. A class-A floor of 8 x 1.25 x 25.24 uA comes to 252 uA.
+The largest peak current is 24.09 uA at ff_cold, below the 64 uA assumed in the supply budget of the
+architecture. A class-A floor of 8 x 1.25 x 24.09 uA comes to 241 uA.
 
 ## Matching
 
@@ -125,26 +134,31 @@ tests/cases/quad_mm_halves.sp places 100 halves at the bias of the quad, and
 
 | Figure | Value |
 |---|---|
-| sigma of the threshold shift of a half | 1.141 mV (1.084 mV from 5.456 mV um) |
-| sigma of G / mean G of a half | 0.225 % |
-| overdrive from the slope of G against the threshold shift | 0.507 V, where Vov1 = 0.636 V |
+| sigma of the threshold shift of a half | 1.085 mV (1.031 mV from 5.456 mV um) |
+| sigma of G / mean G of a half | 0.214 % |
+| overdrive from the slope of G against the threshold shift | 0.508 V, where Vov1 = 0.636 V |
 
-The budget therefore needs 37 um2 a side with the 0.507 V of the model, and 24 um2 with Vov1. The
+The budget therefore needs 37 um2 a side with the 0.508 V of the model, and 24 um2 with Vov1. The
 architecture sets the floor at 50 um2 a side, which leaves room for a beta term in silicon. The area
 is reached with a long channel, because beta1 = KP W/L and a wide channel would raise beta1 and the
 peak current with it.
 
-With 50.7 um2 a side, the threshold term comes to 0.214 % (0.170 % with Vov1 in place of 0.507 V). This
-leaves 0.130 % root-sum-square for a beta term, which is a beta figure of up to 0.65 % um.
+With 56 um2 a side, the threshold term comes to 0.203 % (0.162 % with Vov1 in place of 0.508 V). This
+leaves 0.146 % root-sum-square for a beta term, which is a beta figure of up to 0.77 % um.
 
 `signoff sim signoff/multiplier.toml quad --corner tt --schematic` runs the 40 samples of the
-quad_mismatch row and gives a sigma of 0.215 % for G(M1) / G(M1') - 1, with samples from -0.363 % to
-0.452 %. On the extracted quad, `signoff run signoff/multiplier.toml` gives a sigma of 0.214 % over the
-40 samples and a systematic offset (quad_offset) of at most 0.0062 % at ff_cold with wire resistance,
-against the limit of 0.05 %. Both sigmas agree with the 0.214 % above.
+quad_mismatch row and gives a sigma of 0.204 % for G(M1) / G(M1') - 1, with samples from -0.345 % to
+0.430 %. This agrees with the 0.203 % above.
 
-Note that the 0.214 % is 86 % of the sigma of 0.25 % that the feedthrough budget allows. A sigma from
-40 samples scatters by about 11 %, and the limit lies 17 % above 0.214 %.
+Note that the 0.203 % is 81 % of the sigma of 0.25 % that the feedthrough budget allows. A sigma from
+40 samples scatters by about 11 %, and the limit lies 23 % above 0.203 %.
+
+## Extracted quad
+
+On the extracted quad with wire resistance, `signoff run signoff/multiplier.toml` gives G(M1) = 43.53 uS
+at tt and 32.62 uS to 64.45 uS over the five locked corners. The row quad_mismatch gives a sigma of
+0.212 % over its 40 samples, against the limit of 0.25 %, and the systematic offset of quad_offset is at
+most 0.0060 % (at ff_cold), against the limit of 0.05 %.
 
 ## Condition (11)
 
@@ -158,12 +172,12 @@ with VTn at the drain end (VS = VCM + 0.15 V = 0.50 V, body on vss). At VC1 = 1.
 
 | Corner | VTn at 0.50 V (mV) | Margin at VC1 = 1.45 V (mV) | Lowest VC1 for 100 mV (V) |
 |---|---|---|---|
-| tt | 538.9 | 261 | 1.29 |
-| ss_hot | 517.4 | 283 | 1.27 |
-| ff_cold | 572.3 | 228 | 1.32 |
-| sf | 511.8 | 288 | 1.26 |
-| fs | 566.0 | 234 | 1.32 |
-| ss, -40 C | 610.2 | 190 | 1.36 |
+| tt | 538.6 | 261 | 1.29 |
+| ss_hot | 517.0 | 283 | 1.27 |
+| ff_cold | 572.1 | 228 | 1.32 |
+| sf | 511.6 | 288 | 1.26 |
+| fs | 565.6 | 234 | 1.32 |
+| ss, -40 C | 609.9 | 190 | 1.36 |
 
 Condition (11) holds with more than 100 mV to spare at every locked corner. The least margin of a
 locked corner is 228 mV at ff_cold, and the slow-cold crossing of "Design review of the architecture"
@@ -174,6 +188,7 @@ vdd of 1.71 V.
 
 | Run | Command | Figures |
 |---|---|---|
+| sizing | `gimtriode size designs/multiplier.toml` | W and L of M1 and M1', beta1 and gs in the sizing record |
 | single half | `python3 -m gimtriode.spice tests/cases/quad_hand.sp --corner PROCESS --temp T` | Tables 1 to 3 |
 | mismatch of halves | `python3 -m gimtriode.spice tests/cases/quad_mm_halves.sp --corner tt_mm --temp 27` | threshold scatter and overdrive |
 | quad bench | `signoff sim signoff/multiplier.toml quad --corner tt --schematic` | G(M1) at tt and the 40-sample mismatch on the schematic |
