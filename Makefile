@@ -1,12 +1,15 @@
+# PYTHON only makes the project's own environment; every command runs in that environment
 PYTHON ?= python3
+VENV = build/venv
+VENV_PYTHON = $(VENV)/bin/python
 DESIGN ?= designs/multiplier.toml
-GIMTRIODE = $(PYTHON) -m gimtriode.cli
-STAMP = build/.installed
+GIMTRIODE = $(VENV_PYTHON) -m gimtriode.cli
+STAMP = $(VENV)/.installed
 TABLES = build/gmid/.built
 WORKERS ?=
 CORNERS ?= tt,ff,ss,sf,fs
 
-.PHONY: all setup size netlist layout views unchanged guard-ring tables test sim signoff check clean
+.PHONY: all setup size netlist layout views unchanged studies guard-ring tables test sim signoff check clean
 
 all: setup size netlist layout
 	@echo "built from $(DESIGN):"
@@ -15,8 +18,10 @@ all: setup size netlist layout
 setup: $(STAMP)
 
 $(STAMP): pyproject.toml
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[test]"
-	@mkdir -p build && touch $@
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "$(PYTHON) is older than Python 3.11"; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[test]"
+	@touch $@
 
 # the sizing record is written beside the design and committed, so a build that changes it shows in git
 size: setup tables
@@ -40,6 +45,10 @@ unchanged:
 	@extra=$$(git ls-files --others --exclude-standard -- cells benches layout lef); \
 	  if [ -n "$$extra" ]; then echo "a build step wrote into a committed folder: $$extra"; exit 1; fi
 
+# every committed netlist of the studies is written again by its generator and compared
+studies: setup
+	$(MAKE) --no-print-directory -C studies/conveyor check PYTHON="$(CURDIR)/$(VENV_PYTHON)"
+
 guard-ring: layout
 	$(GIMTRIODE) guard-ring build/gds/triode_quad.gds --cell triode_quad
 
@@ -54,7 +63,7 @@ sim: setup
 	$(GIMTRIODE) sim $(DESIGN) --corner $(CORNERS) $(if $(WORKERS),--workers $(WORKERS))
 
 test: setup
-	$(PYTHON) -m pytest -q -p no:cacheprovider
+	$(VENV_PYTHON) -m pytest -q -p no:cacheprovider
 
 signoff: setup
 	signoff run signoff/multiplier.toml
@@ -65,6 +74,7 @@ check: setup
 	@bash scripts/timed.sh "render netlists" $(MAKE) --no-print-directory netlist
 	@bash scripts/timed.sh "draw layouts" $(MAKE) --no-print-directory layout
 	@bash scripts/timed.sh "committed files unchanged" $(MAKE) --no-print-directory unchanged
+	@bash scripts/timed.sh "study netlists reproduced" $(MAKE) --no-print-directory studies
 	@bash scripts/timed.sh "guard-ring check" $(MAKE) --no-print-directory guard-ring
 	@bash scripts/timed.sh "unit tests" $(MAKE) --no-print-directory test
 	@bash scripts/timed.sh "signoff run signoff/multiplier.toml" $(MAKE) --no-print-directory signoff

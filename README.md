@@ -14,10 +14,16 @@ On a fresh machine, two commands do all the set-up:
     make          # installs the package, builds the gm/ID tables, sizes designs/multiplier.toml, renders and lays it out
     make check    # renders every view from source, runs the unit tests and the sign-off, prints the open items
 
-`make` installs the package with its test extra into the Python that `PYTHON` names (python3 by default), prints the
-sizing table with its predictions and margins, and lists what it built under build/. `make check` is what CI runs
-(.ci/run). `make sim` runs the multiplier's own dc and noise decks at the five locked corners and prints each figure
-beside the prediction of the sizing record.
+`make` makes the project's own virtual environment in build/venv with the Python that `PYTHON` names (python3 by
+default) and installs the package and its test extra there, never into that Python itself. It then prints the sizing
+table with its predictions and margins and lists what it built under build/. `make check` is what CI runs (.ci/run).
+`make sim` runs the multiplier's own dc and noise decks at the five locked corners and prints each figure beside the
+prediction of the sizing record.
+
+Python 3.11 or newer serves, because the package reads TOML with the standard library. The project is run on
+Python 3.11.7. On Debian, `python3 -m venv` needs the package python3-venv, which .ci/run installs where it is
+missing. Every command below runs in the environment, as `build/venv/bin/python -m gimtriode.cli ...`, or as
+`gimtriode ...` once build/venv/bin is on the PATH.
 
 | Command | Result |
 |---|---|
@@ -53,5 +59,5 @@ everything that failed is an open item of signoff/pending, which `make check` pr
 | designs/ | specification files and the sizing records generated from them |
 | cells/, benches/, layout/ | committed views, copied from build/ by `make views` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| docs/ | design notes and the review table |
+| doc/ | design notes and the review table |
 | tests/ | unit tests, test inputs (tests/cases) and deliberate-fault patches (tests/faults) |
