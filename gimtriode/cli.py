@@ -48,12 +48,18 @@ def tables(args):
     print(gmid.summary(built))
 
 
-def listed(convert):
+def listed(convert, what=None):
     def split(text):
-        try:
-            return tuple(dict.fromkeys(convert(item) for item in text.split(",")))
-        except ValueError:
-            raise argparse.ArgumentTypeError(f"not a comma-separated list: {text!r}") from None
+        items = [item.strip() for item in text.split(",")]
+        if not all(items):
+            raise argparse.ArgumentTypeError(f"not a comma-separated list: {text!r}")
+        values = []
+        for item in items:
+            try:
+                values.append(convert(item))
+            except ValueError:
+                raise argparse.ArgumentTypeError(f"{what} {item!r} is not a number") from None
+        return tuple(dict.fromkeys(values))
     return split
 
 
@@ -85,13 +91,17 @@ def main(argv=None):
     command.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core found)")
     command.add_argument("--devices", type=listed(str), default=gmid.DEVICES)
     command.add_argument("--processes", type=listed(str), default=kit.PROCESSES)
-    command.add_argument("--temps", type=listed(int), default=gmid.TEMPERATURES)
+    command.add_argument("--temps", type=listed(float, "the temperature"), default=gmid.TEMPERATURES)
     command.set_defaults(action=tables)
     args = parser.parse_args(argv)
     try:
         return args.action(args) or 0
     except (design_file.DesignError, kit.KitError, MagicError, gmid.GmidError, spice.SpiceError) as error:
         print(f"gimtriode: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        where = error.filename if error.filename is not None else args.command
+        print(f"gimtriode: {where}: {error.strerror or error}", file=sys.stderr)
         return 2
 
 

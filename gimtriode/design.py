@@ -96,9 +96,15 @@ def load(path):
     path = Path(path)
     where = str(path)
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise DesignError(f"{where}: no such specification file") from None
+    except IsADirectoryError:
+        raise DesignError(f"{where}: a folder, not a specification file") from None
+    except UnicodeDecodeError:
+        raise DesignError(f"{where}: not UTF-8 text, so not a specification file") from None
+    except OSError as error:
+        raise DesignError(f"{where}: cannot be read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{where}: not valid TOML ({error})") from None
     unknown = sorted(set(data) - KEYS[""])

@@ -466,6 +466,8 @@ def build(folder=FOLDER, devices=DEVICES, processes=kit.PROCESSES, temps=TEMPERA
     spice.worker_count(workers)
     folder = Path(folder)
     runs_folder = folder / "runs"
+    if shutil.which("ngspice") is None:
+        raise GmidError(f"ngspice is not on the PATH, so no table was built and {runs_folder} was left as it was")
     shutil.rmtree(runs_folder, ignore_errors=True)
     count = len(grid(VSB_TOP, VSB_STEP))
     jobs, labels = [], {}

@@ -403,7 +403,7 @@ def read(path):
     path = Path(path)
     where = str(path)
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise SizingError(f"{where}: no sizing record (gimtriode size writes it)") from None
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
@@ -435,6 +435,15 @@ def part(name, entry):
     device = Device(str(entry["device"]), float(entry["w"]), float(entry["l"]), fingers)
     if not (math.isfinite(device.w) and math.isfinite(device.l)):
         raise ValueError(f"{name} has a size that is not a finite number")
+    limits = kit.device(device.device)
+
+    # the kit's limits hold for each finger, and the message gives the width as the record has it
+    for bound, beyond in ((limits.w_min, device.finger_w < limits.w_min - 1e-9),
+                          (limits.w_max, device.finger_w > limits.w_max + 1e-9)):
+        if beyond:
+            side = "under the kit's minimum" if bound == limits.w_min else "over the kit's maximum"
+            raise ValueError(f"{name}: W = {entry['w']} um in {fingers} fingers is {device.finger_w:g} um a finger, "
+                             f"{side} of {bound} um")
     kit.check_size(device.device, device.finger_w, device.l)
     return device
 

@@ -88,7 +88,7 @@ def test_every_port_is_labelled_once_on_metal(multiplier, record):
 
 def test_off_grid_width_stops(multiplier, record):
     quad.tcl(multiplier, sized(record, w=8.01))
-    with pytest.raises(quad.LayoutError, match="W = 4.0025 um is off the 5 nm grid"):
+    with pytest.raises(quad.LayoutError, match="W = 8.005 um a side is 4.0025 um a half, off the 5 nm grid"):
         quad.tcl(multiplier, sized(record, w=8.005))
 
 

@@ -1,4 +1,7 @@
+import os
+import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from .. import kit
@@ -45,11 +48,31 @@ def run(script, outputs, log, kit_name="sky130A"):
 
 
 def build(design, record, build="build"):
+    """Write and run the Magic script in a scratch folder, and move its views into build/ only when all are made."""
+    kit.find(design.kit)
     build = Path(build)
-    folder = build / "layout"
-    folder.mkdir(parents=True, exist_ok=True)
-    script = folder / f"{quad.CELL}.tcl"
-    script.write_text(quad.tcl(design, record))
-    outputs = [build / "mag" / f"{quad.CELL}.mag", build / "gds" / f"{quad.CELL}.gds"]
-    run(script, outputs, folder / f"{quad.CELL}.magic.log", design.kit)
-    return [script, *outputs]
+    build.mkdir(parents=True, exist_ok=True)
+    scratch = Path(tempfile.mkdtemp(prefix=".layout-", dir=build))
+    try:
+        script = scratch / "layout" / f"{quad.CELL}.tcl"
+        script.parent.mkdir()
+        script.write_text(quad.tcl(design, record))
+        outputs = [scratch / "mag" / f"{quad.CELL}.mag", scratch / "gds" / f"{quad.CELL}.gds"]
+        log = script.parent / f"{quad.CELL}.magic.log"
+        try:
+            run(script, outputs, log, design.kit)
+        except MagicError as error:
+            kept = build / "layout" / f"{quad.CELL}.failed.log"
+            if log.is_file():
+                kept.parent.mkdir(parents=True, exist_ok=True)
+                os.replace(log, kept)
+            raise MagicError(str(error).replace(str(log), str(kept))) from None
+        placed = []
+        for path in (script, *outputs, log):
+            target = build / path.relative_to(scratch)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            os.replace(path, target)
+            placed.append(target)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    return placed[:3]

@@ -137,7 +137,10 @@ def draw(m1):
         gate_type = DEVICE_TYPES[m1.device]
     except KeyError:
         raise LayoutError(f"{CELL}: no drawing for device '{m1.device}', only {', '.join(DEVICE_TYPES)}") from None
-    width = nanometres(m1.finger_w, "W")
+    try:
+        width = nanometres(m1.finger_w, "W")
+    except LayoutError:
+        raise LayoutError(f"{CELL}: W = {m1.w:g} um a side is {m1.finger_w:g} um a half, off the {GRID} nm grid") from None
     length = nanometres(m1.l, "L")
 
     gate_bottom, gate_top = END, END + length

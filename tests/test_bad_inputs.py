@@ -1,0 +1,176 @@
+import errno
+import os
+import pathlib
+import shutil
+from pathlib import Path
+
+import pytest
+
+from gimtriode import cli
+
+ROOT = Path(__file__).resolve().parent.parent
+GOOD = (ROOT / "designs" / "multiplier.toml").read_text()
+RECORD = (ROOT / "designs" / "multiplier.sizes.toml").read_text()
+
+
+def project(tmp_path, spec=GOOD, record=RECORD):
+    folder = tmp_path / "designs"
+    folder.mkdir()
+    (folder / "multiplier.toml").write_text(spec)
+    (folder / "multiplier.sizes.toml").write_text(record)
+    return folder / "multiplier.toml"
+
+
+def snapshot(folder):
+    folder = Path(folder)
+    if not folder.exists():
+        return None
+    return {path.relative_to(folder).as_posix(): (path.read_bytes(), path.stat().st_mtime_ns)
+            for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def one_line_error(capsys, arguments, message):
+    assert cli.main(arguments) == 2
+    out, err = capsys.readouterr()
+    assert err.startswith("gimtriode: ") and err.count("\n") == 1, err
+    assert message in err, err
+    return out
+
+
+def test_netlist_of_an_unknown_kit_writes_nothing(tmp_path, capsys):
+    spec = project(tmp_path, GOOD.replace('kit = "sky130A"', 'kit = "nokit"'))
+    build = tmp_path / "build"
+    one_line_error(capsys, ["netlist", str(spec), "--build", str(build)], "kit 'nokit' not found")
+    assert not build.exists() or not list(build.rglob("*.spice"))
+
+
+def test_size_that_is_not_a_finite_number_is_refused(tmp_path, capsys):
+    spec = project(tmp_path, GOOD.replace('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", nan, 0.5]'))
+    build = tmp_path / "build"
+    one_line_error(capsys, ["netlist", str(spec), "--build", str(build)], "mirror: W must be a finite number in um")
+    assert not build.exists()
+
+
+def test_recorded_size_that_is_not_a_finite_number_is_refused(tmp_path, capsys):
+    spec = project(tmp_path, record=RECORD.replace("m1 = {device = \"nfet_01v8_lvt\", w = 4.0", "m1 = {device = \"nfet_01v8_lvt\", w = nan"))
+    build = tmp_path / "build"
+    one_line_error(capsys, ["netlist", str(spec), "--build", str(build)], "m1 has a size that is not a finite number")
+    assert not build.exists()
+
+
+@pytest.fixture
+def laid_out(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    spec = project(tmp_path)
+    build = tmp_path / "build"
+    assert cli.main(["layout", str(spec), "--build", str(build)]) == 0
+    return spec, build
+
+
+def test_layout_without_magic_keeps_the_earlier_views(laid_out, capsys, monkeypatch, tmp_path):
+    spec, build = laid_out
+    before = snapshot(build)
+    assert before and "gds/triode_quad.gds" in before and "mag/triode_quad.mag" in before
+    empty = tmp_path / "no_tools"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    one_line_error(capsys, ["layout", str(spec), "--build", str(build)], "magic is not on the PATH")
+    assert snapshot(build) == before
+
+
+def test_layout_of_an_unknown_kit_keeps_the_earlier_views(laid_out, capsys, tmp_path):
+    spec, build = laid_out
+    before = snapshot(build)
+    spec.write_text(GOOD.replace('kit = "sky130A"', 'kit = "nokit"'))
+    one_line_error(capsys, ["layout", str(spec), "--build", str(build)], "kit 'nokit' not found")
+    assert snapshot(build) == before
+
+
+def test_tables_without_ngspice_leave_the_runs(tmp_path, capsys, monkeypatch):
+    folder = tmp_path / "gmid"
+    kept = folder / "runs" / "earlier" / "earlier.log"
+    kept.parent.mkdir(parents=True)
+    kept.write_text("an earlier run\n")
+    before = snapshot(folder)
+    empty = tmp_path / "no_tools"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    one_line_error(capsys, ["tables", "--folder", str(folder), "--devices", "nfet_01v8", "--processes", "tt",
+                            "--temps", "27"], "ngspice is not on the PATH")
+    assert snapshot(folder) == before
+
+
+def test_folder_given_as_the_design(tmp_path, capsys):
+    one_line_error(capsys, ["netlist", str(tmp_path), "--build", str(tmp_path / "build")],
+                   "a folder, not a specification file")
+
+
+def test_design_that_is_not_utf8(tmp_path, capsys):
+    spec = project(tmp_path)
+    spec.write_bytes(GOOD.encode("utf-8").replace(b"# fully", b"# \xff\xfe fully"))
+    one_line_error(capsys, ["netlist", str(spec), "--build", str(tmp_path / "build")], "not UTF-8 text")
+
+
+def test_build_that_is_a_regular_file(tmp_path, capsys):
+    spec = project(tmp_path)
+    build = tmp_path / "build"
+    build.write_text("not a folder\n")
+    for command in ("netlist", "layout"):
+        one_line_error(capsys, [command, str(spec), "--build", str(build)], str(build))
+    assert build.read_text() == "not a folder\n"
+
+
+def test_read_only_build_folder(tmp_path, capsys, monkeypatch):
+    # the tests run as root, for whom a folder's mode bits do not stop a write, so every write and folder made
+    # under the build folder is refused as the kernel refuses it on a read-only folder
+    spec = project(tmp_path)
+    build = tmp_path / "build"
+    build.mkdir()
+    opened, made = pathlib.Path.open, pathlib.Path.mkdir
+
+    def inside(path):
+        return Path(os.path.abspath(path)).is_relative_to(build)
+
+    def refused_open(self, mode="r", *arguments, **keywords):
+        if inside(self) and any(flag in mode for flag in "wax+"):
+            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(self))
+        return opened(self, mode, *arguments, **keywords)
+
+    def refused_mkdir(self, *arguments, **keywords):
+        if inside(self) and not self.exists():
+            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(self))
+        return made(self, *arguments, **keywords)
+
+    monkeypatch.setattr(pathlib.Path, "open", refused_open)
+    monkeypatch.setattr(pathlib.Path, "mkdir", refused_mkdir)
+    one_line_error(capsys, ["netlist", str(spec), "--build", str(build)], "Permission denied")
+    assert not list(build.iterdir())
+
+
+def test_negative_width_is_reported_as_recorded(tmp_path, capsys):
+    spec = project(tmp_path, record=RECORD.replace("m1 = {device = \"nfet_01v8_lvt\", w = 4.0", "m1 = {device = \"nfet_01v8_lvt\", w = -3.9"))
+    one_line_error(capsys, ["netlist", str(spec), "--build", str(tmp_path / "build")], "m1: W = -3.9 um in 2 fingers")
+
+
+def test_too_small_width_is_reported_as_recorded(tmp_path, capsys):
+    spec = project(tmp_path, record=RECORD.replace("m1 = {device = \"nfet_01v8_lvt\", w = 4.0", "m1 = {device = \"nfet_01v8_lvt\", w = 0.82"))
+    one_line_error(capsys, ["netlist", str(spec), "--build", str(tmp_path / "build")],
+                   "m1: W = 0.82 um in 2 fingers is 0.41 um a finger, under the kit's minimum of 0.42 um")
+
+
+def test_typed_width_is_reported_as_typed(tmp_path, capsys):
+    spec = project(tmp_path, GOOD.replace('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", -3.9, 0.5]'))
+    one_line_error(capsys, ["netlist", str(spec), "--build", str(tmp_path / "build")], "W = -3.9 um is under")
+
+
+@pytest.mark.parametrize("temps, message", [
+    ("hot", "the temperature 'hot' is not a number"),
+    ("27,hot", "the temperature 'hot' is not a number"),
+    ("27,,85", "not a comma-separated list"),
+])
+def test_temperature_that_is_not_a_number(tmp_path, capsys, temps, message):
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["tables", "--folder", str(tmp_path), "--temps", temps])
+    assert stopped.value.code == 2
+    assert message in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
