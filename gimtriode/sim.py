@@ -54,8 +54,7 @@ def conductance_sum(instance, fingers, model):
 
 def decks(design, record, corner, cells):
     levels, load = record.levels, record.devices["load"]
-    values = {"record": shown(design.record_path), "cells": Path(cells).resolve().as_posix(),
-              "vdd": render.number(corner.vdd), "vref": render.number(levels["vref"]),
+    values = {"record": shown(design.record_path), "vref": render.number(levels["vref"]),
               "vc1": render.number(levels["vc1"]), "vc2": render.number(levels["vc2"]),
               "ibias": f"{render.number(levels['ibias_ua'])}u", "cout": f"{render.number(levels['cout_pf'])}p",
               "m1_model": record.devices["m1"].model,
@@ -64,7 +63,8 @@ def decks(design, record, corner, cells):
               "low": render.number(-FULL), "high": render.number(FULL), "step1": render.number(STEP_IN1),
               "step2": render.number(STEP_IN2), "points": len(grid(STEP_IN1)) * len(grid(STEP_IN2))}
     environment = render.environment()
-    return {name: environment.get_template(f"sim_{name}.sp.j2").render(**values) for name in ("dc", "noise")}
+    return {name: spice.deck(environment.get_template(f"sim_{name}.sp.j2").render(**values), cells, corner.vdd)
+            for name in ("dc", "noise")}
 
 
 def fit(in1, in2, out):

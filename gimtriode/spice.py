@@ -28,6 +28,9 @@ TROUBLE = re.compile(r"\berror\b|could not find|no such vector|no such command|n
 # ngspice goes on to its next homotopy after these, and reports an error of its own if the last one fails
 RECOVERED = re.compile(r"^\s*Warning: (Dynamic gmin|source) stepping failed\s*$", re.I)
 OWN_LIBRARY = re.compile(r"^\s*\.lib\b", re.I | re.M)
+OWN_INCLUDE = re.compile(r"^\s*\.include\b", re.I | re.M)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
+KIT_PREFIX = "sky130_fd_pr__"
 OWN_SEED = re.compile(r"^\s*\.options?\b.*\bseed\s*=", re.I | re.M)
 PLAIN_NAME = re.compile(r"[\w.-]+")
 
@@ -209,16 +212,81 @@ def pool(runs, folder, workers=None):
                 future.cancel()
 
 
+def instances(text):
+    """Names of the subcircuits that the x lines of a netlist instantiate, in order."""
+    names = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if nodes and nodes[-1] not in names:
+            names.append(nodes[-1])
+    return names
+
+
+def cells_of(text, cells):
+    """The cell files of every own subcircuit that a netlist reaches, the deepest first."""
+    cells, found, defined = Path(cells), [], set(SUBCKT.findall(text))
+
+    def visit(name, trail):
+        if name.startswith(KIT_PREFIX) or name in defined:
+            return
+        path = cells / f"{name}.spice"
+        if path in found:
+            return
+        if not path.is_file():
+            raise SpiceError(f"{' in '.join(reversed(trail + [name]))}: no cell file {path} for subcircuit {name}")
+        for inner in instances(path.read_text()):
+            visit(inner, trail + [name])
+        found.append(path)
+
+    for name in instances(text):
+        visit(name, [])
+    return found
+
+
+def deck(bench, cells, vdd):
+    """A bench made runnable for a supply: .param vdd and an .include of each cell it needs, after the title.
+
+    The committed benches carry neither, because the sign-off supplies both; the project's own runs add them here.
+    """
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or vdd <= 0:
+        raise SpiceError(f"the supply must be a positive number of volts, got {vdd!r}")
+    if OWN_INCLUDE.search(bench):
+        raise SpiceError("the bench includes a file of its own, so its cells cannot be chosen for it")
+    title, _, body = bench.partition("\n")
+    lines = [title, f".param vdd={vdd:g}"] + [f".include {path.resolve()}" for path in cells_of(bench, cells)]
+    return "\n".join(lines) + "\n" + body
+
+
+def locked(corner):
+    """The locked corner named by a corner or its process, for the supply and temperature of a run."""
+    process = corner[:-3] if corner.endswith("_mm") else corner
+    for candidate in kit.CORNERS:
+        if process in (candidate.name, candidate.process):
+            return candidate
+    return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gimtriode.spice", description="run one deck in batch")
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float)
+    parser.add_argument("--corner", default="tt", help="a process section such as ss or tt_mm, or a locked corner")
+    parser.add_argument("--temp", type=float, help="default: the locked corner's")
+    parser.add_argument("--vdd", type=float, help="default: the locked corner's")
+    parser.add_argument("--cells", default="cells", help="folder of the cells that the deck instantiates")
     parser.add_argument("--folder", default="build/spice")
     args = parser.parse_args(argv)
-    deck = Path(args.deck)
+    path = Path(args.deck)
+    chosen = locked(args.corner)
+    process = args.corner
+    if chosen is not None and args.corner == chosen.name:
+        process = chosen.process
+    temp = args.temp if args.temp is not None else (chosen.temp if chosen else None)
+    vdd = args.vdd if args.vdd is not None else (chosen.vdd if chosen else 1.8)
     try:
-        figures = run(deck.read_text(), args.folder, deck.stem, args.corner, args.temp)
+        figures = run(deck(path.read_text(), args.cells, vdd), args.folder, path.stem, process, temp)
     except (OSError, SpiceError) as error:
         print(f"spice: {error}", file=sys.stderr)
         return 1

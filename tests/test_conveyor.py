@@ -10,8 +10,6 @@ from gimtriode import kit, render, sizing, spice
 ROOT = Path(__file__).resolve().parent.parent
 
 IDEAL_LOAD = """conveyor x gain with a resistor in place of M1
-.param vdd=1.8
-.include {cell}
 vsup vdd 0 {{vdd}}
 ibias vdd ibias {ibias}
 vvcm vcm 0 {vcm}
@@ -50,8 +48,7 @@ def built(design, record, tmp_path_factory):
 @pytest.fixture(scope="module")
 def bench(built):
     folder, paths = built
-    title, _, body = paths["conveyor.sp"].read_text().partition("\n")
-    deck = f"{title}\n.param vdd=1.8\n.include {paths['triode_quad.spice']}\n.include {paths['dxccii.spice']}\n{body}"
+    deck = spice.deck(paths["conveyor.sp"].read_text(), paths["dxccii.spice"].parent, 1.8)
     return spice.run(deck, folder / "runs", "conveyor", "tt", temp=27)
 
 
@@ -128,9 +125,10 @@ def test_x_gain_against_an_ideal_load(design, built, bench):
     folder, paths = built
     vcm = design.target.vcm
     load = 1 / (bench["peak_m1_ua"] * 1e-6 / 0.3)
-    deck = IDEAL_LOAD.format(cell=paths["dxccii.spice"], vcm=vcm, load=f"{load:.1f}", low=vcm - 0.05,
-                             high=vcm + 0.05, ibias=f"{design.target.ibias:g}")
-    ideal = spice.run(deck, folder / "runs", "ideal_load", "tt", temp=27)
+    deck = IDEAL_LOAD.format(vcm=vcm, load=f"{load:.1f}", low=vcm - 0.05, high=vcm + 0.05,
+                             ibias=f"{design.target.ibias:g}")
+    runnable = spice.deck(deck, paths["dxccii.spice"].parent, 1.8)
+    ideal = spice.run(runnable, folder / "runs", "ideal_load", "tt", temp=27)
     assert ideal["ideal_gp"] == pytest.approx(bench["gp_mid"], abs=0.005)
     assert ideal["ideal_gn"] == pytest.approx(bench["gn_mid"], abs=0.005)
     assert ideal["ideal_gp"] > 0.9 and ideal["ideal_gn"] < -0.9

@@ -47,9 +47,8 @@ def record(design):
 def bench(design, record, tmp_path_factory):
     folder = tmp_path_factory.mktemp("quad")
     built = {path.name: path for path in render.netlists(design, record, folder / "build")}
-    cell, deck = built["triode_quad.spice"], built["quad.sp"]
-    title, _, body = deck.read_text().partition("\n")
-    return spice.run(f"{title}\n.include {cell.resolve()}\n{body}", folder / "runs", "quad", "tt", temp=27)
+    deck = spice.deck(built["quad.sp"].read_text(), built["triode_quad.spice"].parent, 1.8)
+    return spice.run(deck, folder / "runs", "quad", "tt", temp=27)
 
 
 @pytest.fixture(scope="module")

@@ -1,4 +1,5 @@
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -374,3 +375,69 @@ def test_worker_count_defaults_to_the_cores_found(monkeypatch):
 def test_worker_count_that_is_no_whole_positive_number_raises(workers):
     with pytest.raises(spice.SpiceError, match="worker count must be a whole number of at least 1"):
         spice.worker_count(workers)
+
+
+CELL = """* a cell of the project
+.subckt {name} a b
+{inner}
+.ends {name}
+"""
+
+
+def cell_folder(tmp_path, cells):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for name, inner in cells.items():
+        (folder / f"{name}.spice").write_text(CELL.format(name=name, inner=inner))
+    return folder
+
+
+def test_deck_includes_every_cell_it_reaches_once_the_deepest_first(tmp_path):
+    folder = cell_folder(tmp_path, {"top": "x1 a b middle\nx2 a b middle\nx3 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1",
+                                    "middle": "xleaf a b leaf", "leaf": "r1 a b 1k", "unused": "r1 a b 1k"})
+    text = spice.deck("bench title\nvsup vdd 0 {vdd}\nxdut n1 n2 top\n.end\n", folder, 1.71)
+    lines = text.splitlines()
+    assert lines[:2] == ["bench title", ".param vdd=1.71"]
+    assert lines[2:5] == [f".include {(folder / name).resolve()}.spice" for name in ("leaf", "middle", "top")]
+    assert lines[5:] == ["vsup vdd 0 {vdd}", "xdut n1 n2 top", ".end"]
+
+
+def test_deck_leaves_a_subcircuit_that_the_bench_defines(tmp_path):
+    folder = cell_folder(tmp_path, {})
+    text = spice.deck("bench\n.subckt own a b\nr1 a b 1k\n.ends own\nx1 n1 n2 own\n.end\n", folder, 1.8)
+    assert ".include" not in text
+
+
+def test_deck_names_the_cell_that_is_missing(tmp_path):
+    folder = cell_folder(tmp_path, {"top": "xgone a b absent"})
+    with pytest.raises(spice.SpiceError, match=r"absent in top: no cell file .*absent.spice for subcircuit absent"):
+        spice.deck("bench\nxdut n1 n2 top\n.end\n", folder, 1.8)
+
+
+def test_deck_refuses_a_bench_with_includes_of_its_own(tmp_path):
+    with pytest.raises(spice.SpiceError, match="includes a file of its own"):
+        spice.deck("bench\n.include cells/top.spice\nxdut n1 n2 top\n.end\n", cell_folder(tmp_path, {}), 1.8)
+
+
+@pytest.mark.parametrize("vdd", [0, -1.8, float("nan"), "1.8", True])
+def test_deck_refuses_a_supply_that_is_no_positive_number(tmp_path, vdd):
+    with pytest.raises(spice.SpiceError, match="supply must be a positive number"):
+        spice.deck("bench\n.end\n", cell_folder(tmp_path, {}), vdd)
+
+
+def test_committed_quad_bench_runs_as_it_stands(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    text = spice.deck((root / "benches" / "quad.sp").read_text(), root / "cells", 1.71)
+    figures = spice.run(text, tmp_path, "quad", "ss", temp=85)
+    assert figures["g1_us"] == pytest.approx(figures["g1p_us"], rel=1e-6) and figures["g1_us"] > 0
+
+
+@pytest.mark.parametrize("corner, expected", [("ss", ("ss_hot", 85, 1.71)), ("ff_cold", ("ff_cold", -40, 1.89)),
+                                              ("tt_mm", ("tt", 27, 1.8))])
+def test_locked_corner_of_a_process(corner, expected):
+    found = spice.locked(corner)
+    assert (found.name, found.temp, found.vdd) == expected
+
+
+def test_no_locked_corner_of_an_unknown_process():
+    assert spice.locked("nokit") is None

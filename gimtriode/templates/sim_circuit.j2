@@ -1,9 +1,4 @@
-.include {{ cells }}/triode_quad.spice
-.include {{ cells }}/triode_load.spice
-.include {{ cells }}/level_shifter.spice
-.include {{ cells }}/dxccii.spice
-.include {{ cells }}/multiplier.spice
-.param vdd={{ vdd }} vref={{ vref }} vc1={{ vc1 }} vc2={{ vc2 }}
+.param vref={{ vref }} vc1={{ vc1 }} vc2={{ vc2 }}
 
 * both inputs differential about their common modes, ibias drawn from the supply
 vsup vdd 0 {vdd}

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import dataclasses
+import shutil
 import statistics
 import sys
 import tempfile
@@ -9,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from gimtriode import design as design_file  # noqa: E402
-from gimtriode import render, spice  # noqa: E402
+from gimtriode import render, sizing, spice  # noqa: E402
 
 LOCKED = (("tt", 27, 1.8), ("ss", 85, 1.71), ("ss", 85, 1.8), ("ff", -40, 1.89), ("ff", -40, 1.8), ("sf", 27, 1.8),
           ("fs", 27, 1.8))
@@ -20,16 +21,20 @@ FIGURES = ("supply_ua", "offset_mv", "xgain_err_pct", "zgain_err_pct", "xbw_mhz"
 
 def decks(candidate, quad_w, quad_l, folder):
     loaded = design_file.load(ROOT / "designs" / "multiplier.toml")
+    record = sizing.read(loaded.record_path)
     if quad_w or quad_l:
-        quad = dataclasses.replace(loaded.quad, w=quad_w or loaded.quad.w, l=quad_l or loaded.quad.l)
-        loaded = dataclasses.replace(loaded, quad=quad)
-    quad_file = render.write("triode_quad.spice.j2", render.quad_values(loaded), folder / "triode_quad.spice")
-    cell = Path(candidate).resolve()
+        m1 = record.devices["m1"]
+        m1 = dataclasses.replace(m1, w=quad_w or m1.w, l=quad_l or m1.l)
+        record = dataclasses.replace(record, devices={**record.devices, "m1": m1})
+
+    # the candidate stands in the cell folder under the name its subcircuit has
+    cells = folder / "cells"
+    render.write("triode_quad.spice.j2", render.quad_values(loaded, record), cells / "triode_quad.spice")
+    shutil.copyfile(candidate, cells / "dxccii.spice")
 
     def deck(template, vdd):
-        bench = render.write(template, render.conveyor_values(loaded), folder / template.removesuffix(".j2")).read_text()
-        title, _, body = bench.partition("\n")
-        return f"{title}\n.param vdd={vdd}\n.include {quad_file}\n.include {cell}\n{body}"
+        bench = render.write(template, render.conveyor_values(loaded, record), folder / template.removesuffix(".j2"))
+        return spice.deck(bench.read_text(), cells, vdd)
 
     return lambda vdd: deck("conveyor.sp.j2", vdd), deck("conveyor_offset.sp.j2", 1.8)
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -9,7 +10,7 @@ import numpy
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from gimtriode import design as design_file  # noqa: E402
-from gimtriode import render, spice  # noqa: E402
+from gimtriode import render, sizing, spice  # noqa: E402
 
 CASES = (("tt", 27, 1.8), ("ss", -40, 1.71), ("sf", -40, 1.71), ("fs", -40, 1.71), ("ff", 85, 1.71))
 
@@ -39,13 +40,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(tempfile.mkdtemp(prefix="input_range."))
     loaded = design_file.load(ROOT / "designs" / "multiplier.toml")
-    quad = render.write("triode_quad.spice.j2", render.quad_values(loaded), folder / "triode_quad.spice")
-    circuit = render.environment().get_template("conveyor_circuit.j2").render(**render.conveyor_values(loaded))
-    control = CONTROL.format(low=loaded.vcm, high=loaded.vcm + 0.3)
+    record = sizing.read(loaded.record_path)
+    vcm = loaded.target.vcm
+    cells = folder / "cells"
+    render.write("triode_quad.spice.j2", render.quad_values(loaded, record), cells / "triode_quad.spice")
+    shutil.copyfile(args.candidate, cells / "dxccii.spice")
+    circuit = render.environment().get_template("conveyor_circuit.j2").render(**render.conveyor_values(loaded, record))
+    control = CONTROL.format(low=vcm, high=vcm + 0.3)
 
     def deck(vdd):
-        return (f"conveyor input range\n.param vdd={vdd}\n.include {quad}\n.include {Path(args.candidate).resolve()}\n"
-                f"{circuit}{control}")
+        return spice.deck(f"conveyor input range\n{circuit}{control}", cells, vdd)
 
     runs = [spice.Run(deck(vdd), f"{process}_{temp}", process, temp, vectors=("range.txt",)) for process, temp, vdd in CASES]
     found = {run.name: figures for run, figures in spice.pool(runs, folder / "runs", args.workers)}
@@ -54,8 +58,8 @@ def main(argv=None):
     for process, temp, vdd in CASES:
         vectors = found[f"{process}_{temp}"].vectors["range.txt"]
         y = numpy.asarray(vectors[next(iter(vectors))])
-        marks = [closes(y, numpy.abs(numpy.asarray(vectors[name]) - sign), loaded.vcm) for name, sign in (("gain_p", 1), ("gain_n", -1))]
-        text = [f"{mark:.3f} V" if mark is not None else f"above {loaded.vcm + 0.3:.2f} V" for mark in marks]
+        marks = [closes(y, numpy.abs(numpy.asarray(vectors[name]) - sign), vcm) for name, sign in (("gain_p", 1), ("gain_n", -1))]
+        text = [f"{mark:.3f} V" if mark is not None else f"above {vcm + 0.3:.2f} V" for mark in marks]
         print(f"| {process}, {temp} C, {vdd} V | {text[0]} | {text[1]} |")
 
 
