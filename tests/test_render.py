@@ -108,11 +108,19 @@ def test_conveyor_follows_its_sizes(built):
     assert ".subckt dxccii y xp xn zp zn vcm ibias vdd vss" in text
     devices = instances(built[4])
     assert len(devices) == 72
-    assert devices["xip0b"][1:] == ["f2p", "y", "tp0", "tp0", "sky130_fd_pr__pfet_01v8", "w=20", "l=1"]
-    assert devices["xin1a"][1:3] == ["f1n", "xn"]
-    assert devices["xccp"][1:] == ["xp", "mp", "sky130_fd_pr__cap_mim_m3_1", "w=9", "l=9"]
-    outputs = [name for name in devices if name.startswith("xo") and not name.startswith("xoc")]
-    assert sorted(outputs) == ["xonxn", "xonzn", "xopxp", "xopzp"]
+    assert devices["xpair_p0_y"][1:] == ["f2p", "y", "tp0", "tp0", "sky130_fd_pr__pfet_01v8", "w=20", "l=1"]
+    assert devices["xdifference_pair_n1_xn"][1:3] == ["f1n", "xn"]
+    assert devices["xcompensation_xp"][1:] == ["xp", "mp", "sky130_fd_pr__cap_mim_m3_1", "w=9", "l=9"]
+    outputs = [name for name in devices if name.startswith("xout_source_")]
+    assert sorted(outputs) == ["xout_source_xn", "xout_source_xp", "xout_source_zn", "xout_source_zp"]
+
+    # each name opens with the role whose size it carries
+    sizes = design.load("designs/multiplier.toml").conveyor.sizes
+    for name, fields in devices.items():
+        roles = [role for role in sizes if name.startswith(f"x{role}")]
+        assert roles, f"{name} names no role of [conveyor.sizes]"
+        size = sizes[max(roles, key=len)]
+        assert fields[-3:] == [size.model, f"w={render.number(size.w)}", f"l={render.number(size.l)}"], name
 
 
 def test_bench_title_names_its_generator(built):
