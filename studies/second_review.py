@@ -13,7 +13,7 @@ HEADROOM = """pmos input device headroom at the top of the input range
 {lib}
 .temp {temp}
 vdd vdd 0 {vdd}
-vg g 0 0.48
+vg g 0 0.50
 isrc vdd s 10u
 xp d g s vdd sky130_fd_pr__pfet_01v8 w=10 l=1
 vd d 0 0
@@ -83,7 +83,7 @@ def main():
     found = kit.find()
     work = Path(tempfile.mkdtemp(prefix="second_review."))
 
-    print("| corner | Vsg at 10 uA, Y = 0.48 V | left for the tail |")
+    print("| corner | Vsg at 10 uA, Y = 0.50 V | left for the tail |")
     print("|---|---|---|")
     for process, temp, vdd in (("tt", 27, 1.8), ("ss", -40, 1.71), ("ss", 85, 1.71), ("fs", -40, 1.71), ("sf", -40, 1.71)):
         output = ngspice(HEADROOM.format(lib=found.lib_line(process), temp=temp, vdd=vdd), work / f"headroom_{process}_{temp}")

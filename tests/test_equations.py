@@ -5,7 +5,7 @@ import pytest
 from gimtriode import equations
 from gimtriode.equations import Margin
 
-# tt figures of docs/quad.md
+# tt figures of a side of 8 um by 10 um, the first size of the quad
 BETA1 = 198.1e-6
 VTN_SOURCE = 0.4573
 VTN_DRAIN = 0.5351

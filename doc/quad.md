@@ -87,8 +87,8 @@ With in1 and in2 at zero, at tt:
 | k | gs R_M2 beta1 | 0.29 /V |
 | peak current of M1 | in1,d beta1 (Vov1 + in2,d / 2) | 16.06 uA |
 
-k is taken with the level-shifter gain gs = 0.85 and R_M2 = 5 kOhm ("gimtriode architecture", sections
-"Headroom and the common mode" and "Budgets"). At tt it comes to 0.29 /V, slightly below the target of
+k is taken with the shifter gain gs of the sizing record (section "Sizes and bias") and R_M2 = 5 kOhm
+("gimtriode architecture", section "Budgets"). At tt it comes to 0.29 /V, slightly below the target of
 0.30 /V because the drawn halves have a lower KP than the tables. With R_M2 held at 5 kOhm, k would
 run from 0.21 /V at ss_hot to 0.46 /V at ff_cold over the corners of Table 2. The peak current is taken
 at the full-scale point in1,d = in2,d = 0.3 V. The level shifters reduce in1,d at the core to gs times
@@ -182,7 +182,8 @@ with VTn at the drain end (VS = VCM + 0.15 V = 0.50 V, body on vss). At VC1 = 1.
 Condition (11) holds with more than 100 mV to spare at every locked corner. The least margin of a
 locked corner is 228 mV at ff_cold, and the slow-cold crossing of "Design review of the architecture"
 (finding 9) keeps 190 mV. The top of the gate swing, VC1 + 0.15 V = 1.60 V, stays below the lowest
-vdd of 1.71 V.
+vdd of 1.71 V. Table 3 checks the sizing tool by hand at VCM = 0.35 V. The margins that the tool holds,
+from the gm/ID tables at the VCM it solves through the shifter, are in "Sizing" (section "Margins").
 
 ## Runs
 

@@ -9,8 +9,8 @@ tool or the tables that moves a size shows in git, and `make check` stops on it.
 `gimtriode layout` take every size from the record.
 
 The sizes of the triode quad, the load, the level shifters and the bias mirrors come from the procedure below. The
-conveyor's sizes are still typed by hand in the specification (the class-A design of the conveyor topology study in
-the document "DXCCII conveyor"), and the record lists them under their own heading as typed sizes.
+conveyor's sizes are still typed by hand in the specification (the conveyor of the document "DXCCII conveyor"), and
+the record lists them under their own heading as typed sizes.
 
 ## Specification
 
@@ -59,7 +59,29 @@ missing, or condition (11) or (12) keeps less than 100 mV at a locked corner.
 | input_range | vdd - (VCM + gs x 0.15 V) - Vsg of the PMOS input device - 2 ID/gm of each tail device | printed, with the corners short of 100 mV |
 | shifter_sink | VCM - gs x 0.15 V - 2 ID/gm of the shifter's sink | printed, with the corners where it is negative |
 
-VTn is the threshold extrapolated from the steepest slope of the triode conductance, as in the document "Triode quad" (section "Triode parameters").
+VTn is the threshold extrapolated from the steepest slope of the triode conductance, as in the document "Triode
+quad" (section "Triode parameters").
+
+## Margins
+
+The record holds each margin at the locked corners and at the crossings. The table below is the record written by
+`gimtriode size designs/multiplier.toml`, in V.
+
+| Corner | condition_11 | condition_12 | input_range | shifter_sink |
+|---|---|---|---|---|
+| tt | 0.2668 | 0.3814 | 0.0169 | 0.05598 |
+| ss_hot | 0.2801 | 0.3909 | -0.0399 | 0.04366 |
+| ff_cold | 0.2521 | 0.3691 | 0.07837 | 0.06411 |
+| sf | 0.2659 | 0.3846 | -0.05015 | 0.07916 |
+| fs | 0.2677 | 0.3785 | 0.08451 | 0.03237 |
+| ss_cold (ss, -40 C, 1.71 V) | 0.2567 | 0.3689 | -0.09288 | 0.02712 |
+| sf_cold (sf, -40 C, 1.71 V) | 0.2536 | 0.3721 | -0.1641 | 0.06913 |
+| fs_cold (fs, -40 C, 1.71 V) | 0.2565 | 0.3673 | -0.02898 | 0.02129 |
+| ff_hot (ff, 85 C, 1.71 V) | 0.2779 | 0.394 | -0.04455 | 0.07972 |
+
+Conditions (11) and (12) keep more than 100 mV at every corner. The input range keeps less than its 100 mV spare at
+every locked corner and is negative at ss_hot, sf and every crossing. The shifter sink keeps a positive margin
+everywhere.
 
 ## Predictions
 
@@ -105,15 +127,13 @@ k prediction, which a common beta error would not show because it cancels in k, 
 
 ## Known limits of the prediction
 
-- The tables are taken at W = 4 um, and the kit bins its models by width. A 2 um half of M1 has a KP of 238 uA/V2
-  against 248 uA/V2 for a 4 um device, so G1 and k are predicted 4 % to 6 % high, and the drawn quad gives k near
-  0.29 /V against the target of 0.30 /V.
+- The tables are taken at W = 4 um, and the kit bins its models by width. A 2 um half of M1 has a lower KP than a
+  4 um device ("Triode quad", section "Sizes and bias"), so G1 and k are predicted 4 % to 6 % high.
 - The supply by mirror ratios is 6 % to 7 % above ngspice, because the conveyor's mirrors carry less than their
   ratios at their drain voltages. The prediction of 502 uA at ff_cold therefore shows a margin of -2 uA against the
   500 uA row, where the run draws 468.7 uA.
-- With the typed class-A conveyor, the PMOS input range keeps less than 100 mV at every locked corner (17 mV at tt,
-  -50 mV at sf by the estimate above). The conveyor's X gain row still holds at Y = VCM + 0.15 V at those corners on
-  its own bench, so 2 ID/gm overstates what the tail devices need, but the spare that the architecture asks for is
-  not shown. The estimate of the X offset (8.6 mV sigma) and of the in1
-  feedthrough (0.15 at mean plus 3 sigma, from the Z copy by gate voltage) show the same conveyor limits as its
-  measured rows.
+- With the typed class-A conveyor, the PMOS input range keeps less than 100 mV at every locked corner (section
+  "Margins"). The conveyor's X gain row still holds at Y = VCM + 0.15 V at those corners on its own bench, so
+  2 ID/gm overstates what the tail devices need, but the spare that the architecture asks for is not shown. The
+  estimate of the X offset (8.6 mV sigma) and of the in1 feedthrough (0.15 at mean plus 3 sigma, from the Z copy by
+  gate voltage) show the same conveyor limits as its measured rows.
