@@ -51,7 +51,7 @@ def test_specification_at_a_limit_loads(tmp_path, change):
     (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 2, inf]'),
      "mirror: L must be a finite number in um, got inf"),
     (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", "2u", 0.5]'), "mirror: W must be a finite number"),
-    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_3v3", 5, 1]'), "mirror: unknown device 'pfet_3v3'"),
+    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["nokit_pfet", 5, 1]'), "mirror: unknown device 'nokit_pfet'"),
     (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = [5, 1]'), r"mirror must be \[device, W, L\]"),
     (('mirror = ["pfet_01v8", 2, 0.5]\n', ""), r"\[conveyor.sizes\] lacks mirror"),
     (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 2, 0.5]\nspare = ["pfet_01v8", 5, 1]'),

@@ -64,8 +64,8 @@ def test_garbled_size_stops():
 
 
 def test_unknown_device_names_the_known_ones():
-    with pytest.raises(kit.KitError, match="unknown device 'nfet_3v3'.*nfet_01v8_lvt"):
-        kit.device("nfet_3v3")
+    with pytest.raises(kit.KitError, match="unknown device 'nokit_nfet'.*nfet_01v8_lvt"):
+        kit.device("nokit_nfet")
 
 
 def test_locked_corners_and_crossings():
