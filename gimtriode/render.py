@@ -8,8 +8,6 @@ from .sizing import HALVES, shown
 
 TEMPLATES = Path(__file__).parent / "templates"
 
-CELLS = ("triode_quad", "triode_load", "level_shifter", "dxccii", "multiplier")
-
 
 def environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
