@@ -24,8 +24,9 @@ gap in the tests.
      - Eight class-A X and Z stages idling above the ff_cold peak of M1 need 442 uA to 514 uA, over the 500 uA
        supply row before any input pair.
      - high
-     - The class-A conveyor was chosen ("Conveyor topology study", section "Choice"), and k was lowered in
-       designs/multiplier.toml until the class-A floor fits ("Triode quad", section "Hand calculation").
+     - The conveyor is class-A ("Conveyor topology study", section "Choice"), and k was lowered in
+       designs/multiplier.toml until the class-A floor fits ("Triode quad", section "Hand calculation"). The
+       pass-through conveyor's design procedure sets the idle currents from the M1 peak (row 13).
      - conveyor_supply and conveyor_peak, met at every locked corner on the schematic ("DXCCII conveyor", section
        "Sign-off figures"). The locked row stands open as multiplier:spec:supply_current.
    * - 2
@@ -33,16 +34,17 @@ gap in the tests.
      - high
      - The core runs at VCM near 0.35 V with PMOS input pairs, fed by matched NMOS source followers from
        mid-supply. ``gimtriode size`` checks the PMOS input range beside conditions (11) and (12).
-     - conveyor_xgain at Y = VCM and VCM +/- 0.15 V, met at every locked corner. The input range keeps less than
-       its 100 mV spare ("Sizing", section "Margins"), which stands under multiplier:spec:conveyor_*. The
-       crossings stand open as gimtriode:study:crossings.
+     - conveyor_xgain at Y = VCM and VCM +/- 0.15 V, missed at every locked corner by the Xn follower ("DXCCII
+       conveyor", section "Where the conveyor falls short"), open as multiplier:spec:conveyor_xgain/schematic.
+       The input range keeps less than its 100 mV spare ("Sizing", section "Margins"). The crossings stand open
+       as gimtriode:study:crossings.
    * - 3
      - A common-source X stage leaves R_M1 at X, so M1 of 50 um2 or more puts the X pole near 36 MHz.
      - high
      - The X stage drives X inside the follower loop, and the X impedance is budgeted closed-loop (row "The X
        stage cannot be repeated to Z as planned").
-     - conveyor_xbw at every locked corner, missed at ss_hot ("DXCCII conveyor", section "Sign-off figures"),
-       open as multiplier:spec:conveyor_xbw/schematic. The locked row stands open as
+     - conveyor_xbw at every locked corner, missed at every corner, 31.6 MHz at ss_hot ("DXCCII conveyor",
+       section "Attempts"), open as multiplier:spec:conveyor_xbw/schematic. The locked row stands open as
        multiplier:spec:bandwidth_in1.
    * - 4
      - M1 of 5 um by 6 um gave 0.0161 at mean plus 3 sigma alone, and with the Z gain added 9 of 10 sets of 40
@@ -50,9 +52,9 @@ gap in the tests.
      - high
      - Each feedthrough is budgeted at 80 % of the limit, with dG/G at 0.25 % sigma (M1 of 50 um2 or more a side)
        and the Z gain at 0.2 %. The in2 formula is corrected.
-     - quad_mismatch on the extracted quad, met ("Triode quad", section "Extracted quad"). conveyor_offset is
-       missed (row 12). The locked rows stand open as multiplier:spec:feedthrough_in1 and
-       multiplier:spec:feedthrough_in2.
+     - quad_mismatch on the extracted quad, met ("Triode quad", section "Extracted quad"). conveyor_zmatch is met
+       and conveyor_offset is missed (rows 11 and 12). The locked rows are measured on the multiplier's schematic
+       and missed (rows 11 and 12).
    * - 5
      - A doubled beta common to every triode device leaves k unchanged and moves the noise by 13 % to 17 %, so the
        planted fault passes its test.
@@ -97,50 +99,57 @@ gap in the tests.
      - high
      - The load midpoint vo is driven by a fourth matched shifter from vref. The benches built so far find their
        operating point without nodesets.
-     - Not built yet. The multiplier benches will carry the start-up row (supply ramp, outputs and vcm reach the
-       operating point) and the step bench, which stands open as gimtriode:bench:transient_fft.
+     - The mismatch bench (benches/mismatch.sp) finds its operating point without nodesets in 40 samples. The
+       start-up row (supply ramp, outputs and vcm reach the operating point) and the step bench come with the
+       multiplier benches and stand open as gimtriode:bench:transient_fft.
    * - 11
      - Z stages that repeat the X stages by gate voltage differ in current by 1.7 % to 2 % sigma. Over 40
        samples at tt the in1 feedthrough came to 0.23 at mean plus 3 sigma, 13 times the limit.
      - high
-     - Each Z current is to be the X output device's own drain current, folded into Z ("gimtriode architecture",
-       section "The conveyor"). The conveyor as built still repeats its output stage by gate voltage.
-     - Not built yet. The pass-through conveyor will carry a row holding the Z gain mismatch over 40 samples. The
-       locked row stands open as multiplier:spec:feedthrough_in1.
+     - Each Z current is the X output device's own drain current, folded into Z, in the pass-through conveyor
+       ("DXCCII conveyor", section "Circuit").
+     - conveyor_zmatch, a row of the project's own, met at 0.0014 % sigma over 40 samples. feedthrough_in1 on the
+       multiplier's schematic fell from 0.23 to 0.0396 at mean plus 3 sigma and is still missed, now led by the Xn
+       gain ("DXCCII conveyor", section "Mismatch"), open as multiplier:spec:feedthrough_in1/schematic.
    * - 12
      - X offsets of 11.3 mV and 10.1 mV sigma and a shifter difference of 1.2 mV gave an in2 feedthrough of 0.088
        at mean plus 3 sigma, 4.9 times the limit.
      - high
      - The budget names ya - yb beside osA - osB, and the sizing sets the shifter areas from the kit's mismatch.
-       The error amplifiers are still sized by hand.
-     - conveyor_offset, missed ("DXCCII conveyor", section "Mismatch"), open as
-       multiplier:spec:conveyor_offset/schematic. The shifter offset is only predicted in the sizing record. The
-       locked row stands open as multiplier:spec:feedthrough_in2.
+       The conveyor's design procedure sets the pair areas from its offset target, with long fold sinks and one
+       tail a pair of the difference stage.
+     - conveyor_offset, missed at 4.29 mV sigma against 3.70 mV predicted (tests/test_conveyor.py holds the two
+       within 30 %), open as multiplier:spec:conveyor_offset/schematic with its attempts ("DXCCII conveyor",
+       section "Attempts"). feedthrough_in2 on the multiplier's schematic fell from 0.088 to 0.0367 and is still
+       missed, open as multiplier:spec:feedthrough_in2/schematic.
    * - 13
      - The pass-through conveyor has fixed sinks and a fixed fold source, so at k = 1 /V four X paths idle at
        640 uA against the 500 uA row.
      - high
      - k follows from the supply row, and the conveyor's design procedure is to report the highest k that the
        supply allows.
-     - conveyor_supply and conveyor_peak hold the conveyor as built. The design procedure and its refusal test are
-       not built yet and come with the pass-through conveyor.
+     - ``gimtriode size`` prints the highest k (0.337 /V for the design file), and tests/test_conveyor.py holds a
+       k target 5 % over it refused and a supply share just under the conveyor's supply refused. conveyor_supply
+       and conveyor_peak are met at every locked corner.
    * - 14
      - Four Z outputs return about 1 uA sigma each through the load midpoint. A follower of 7.5 uA is 80 % used at
        3 sigma, and a 1 % systematic error of the fold sources cuts it off until condition (12) breaks.
      - high
-     - The midpoint is to be driven by a stage that sinks and sources, sized from the computed Z error with its
-       systematic part, or the Z sinks get common-mode feedback. The multiplier as built drives vo from a source
-       follower.
-     - Not built yet. The load midpoint driver will carry it, held by the start-up row at every corner and a row
-       of the output common mode over the 40 mismatch samples of the multiplier benches.
+     - The midpoint is driven by repeated shifters, as many as carry six times the computed Z bias error of four
+       Z outputs with a 1 % systematic part (three for the design file), so that they sink and source it.
+     - multiplier_out_cm, a row of the project's own, met on the schematic at 27.6 mV at mean plus 3 sigma of 40
+       samples, and a test in tests/test_conveyor.py that injects the computed error into both outputs. The
+       start-up row stands open as gimtriode:bench:transient_fft.
    * - 15
      - At Y = X = 0.5 V an nfet_01v8 output device of 20/0.5 needs 1.41 V of gate at ss, -40 C, while the PMOS
        tail node sits above the 1.71 V supply of the cold crossing.
      - medium
      - The output device of the pass-through conveyor is nfet_01v8_lvt, and its design procedure checks the gate
        drive at ss, -40 C and 1.71 V.
-     - Not built yet. The error amplifier of the pass-through conveyor will carry the check, and the crossings
-       stand open as gimtriode:study:crossings. conveyor_xgain holds the conveyor as built at Y = VCM + 0.15 V.
+     - ``gimtriode size`` prints the gate-drive margin at every corner and crossing (152 mV at ss, -40 C, 1.71 V),
+       and tests/test_conveyor.py runs the conveyor there at Y = VCM + 0.15 V. That run misses by 3.3 %, from the
+       Xp tail's headroom rather than the gate drive, and stays in as a listed miss. The crossings stand open as
+       gimtriode:study:crossings.
    * - Mismatch offset in the DC error
      - An offset between the vref shifter and the in1 shifters adds about 4 G1 times the offset to the summed Z
        current. With ideal conveyors and M1 of 8 um by 10 um a side, 1 mV on the vref path raised the DC error
@@ -154,7 +163,8 @@ gap in the tests.
        whether or not the loops are stable.
      - high
      - The conveyor and the multiplier each get a step bench at every corner that fails on sustained ringing.
-     - conveyor_settle, met at every locked corner ("DXCCII conveyor", section "Sign-off figures"). The
+     - conveyor_settle, missed at 1.7 % to 2.9 % by the pass-through conveyor ("DXCCII conveyor", section
+       "Attempts"), open as multiplier:spec:conveyor_settle/schematic; it caught the oscillating attempts. The
        multiplier's step bench stands open as gimtriode:bench:transient_fft.
    * - The crossing run cannot show the headroom failure
      - The shortest bench of the multiplier is .noise at zero input, where Y sits at VCM, but the input range
@@ -170,8 +180,7 @@ gap in the tests.
      - A source follower repeated by its gate voltage puts its source on Z, so Izp no longer follows Ixp, and a
        complementary follower cannot be biased at X near 0.35 V.
      - high
-     - The X stage is a common-source stage inside the follower loop, repeated to Z by its gate voltages, and the
-       X impedance is budgeted closed-loop with the X bandwidth and the phase margin at ss_hot. The conveyor is
-       built this way, and the copy by gate voltage is what row 11 replaces.
-     - conveyor_zgain and conveyor_settle, met at every locked corner, with conveyor_xres and conveyor_xpeak
-       printed ("DXCCII conveyor", section "Sign-off figures"). conveyor_xbw is missed (row 3).
+     - The class-A conveyor used a common-source stage repeated to Z by its gate voltages. The pass-through
+       conveyor replaces the copy: the X current passes through the output device and the fold into Z (row 11).
+     - conveyor_zgain, met at every locked corner, with conveyor_xres and conveyor_xpeak printed ("DXCCII
+       conveyor", section "Sign-off figures"). conveyor_xbw is missed (row 3).

@@ -11,20 +11,10 @@ class DesignError(Exception):
 
 
 @dataclasses.dataclass(frozen=True)
-class Size:
-    device: str
-    w: float
-    l: float
-
-    @property
-    def model(self):
-        return f"sky130_fd_pr__{CAPACITOR}" if self.device == CAPACITOR else kit.device(self.device).model
-
-
-@dataclasses.dataclass(frozen=True)
 class Conveyor:
-    choice: str
-    sizes: dict
+    xbw: float
+    offset: float
+    supply: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -53,19 +43,9 @@ class Design:
         return self.path.with_name(f"{self.path.stem}.sizes.toml")
 
 
-CHOICES = {
-    "class_a": {"reference", "bias_sink", "bias_diode", "cascode_diode_n", "cascode_diode_p", "tail_diode", "tail",
-                "fold_cascode_diode", "fold_diode", "tail_cascode", "pair", "difference_pair", "fold_sink_p",
-                "fold_sink_n", "fold_cascode", "mirror", "mirror_cascode",
-                "out_source", "out_cascode", "sink_cascode", "sink", "equaliser_tail", "equaliser_pair", "equaliser_load",
-                "nulling", "compensation"},
-}
-CAPACITOR = "cap_mim_m3_1"
-
-
 KEYS = {
     "": {"block", "kit", "target", "triode", "conveyor"},
-    "conveyor": {"choice", "sizes"},
+    "conveyor": {"xbw", "offset", "supply"},
     "target": {"k", "vdd", "vcm", "vc1", "vc2", "load", "cout", "ibias"},
     "triode": {"device"},
 }
@@ -138,37 +118,10 @@ def _target(data, where):
     return Target(**values)
 
 
-def _size(role, entry, where):
-    if not (isinstance(entry, list) and len(entry) == 3 and isinstance(entry[0], str)):
-        raise DesignError(f"{where}: [conveyor.sizes] {role} must be [device, W, L], got {entry!r}")
-    device, w, l = entry
-    for what, value in (("W", w), ("L", l)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise DesignError(f"{where}: [conveyor.sizes] {role}: {what} must be a finite number in um, got {value!r}")
-    if device == CAPACITOR:
-        for what, value in (("W", w), ("L", l)):
-            if not 1 <= value <= 30:
-                raise DesignError(f"{where}: [conveyor.sizes] {role}: a {CAPACITOR} {what} runs from 1 um to 30 um, "
-                                  f"got {value!r}")
-    else:
-        try:
-            kit.check_size(device, w, l)
-        except kit.KitError as error:
-            raise DesignError(f"{where}: [conveyor.sizes] {role}: {error}") from None
-    return Size(device, float(w), float(l))
-
-
 def _conveyor(data, where):
     table = _table(data, "conveyor", where)
-    choice = table["choice"]
-    if choice not in CHOICES:
-        raise DesignError(f"{where}: [conveyor] choice '{choice}' does not exist: the choices are {', '.join(CHOICES)}")
-    sizes = table["sizes"]
-    if not isinstance(sizes, dict):
-        raise DesignError(f"{where}: [conveyor.sizes] must be a table")
-    unknown, missing = sorted(set(sizes) - CHOICES[choice]), sorted(CHOICES[choice] - set(sizes))
-    if unknown:
-        raise DesignError(f"{where}: unknown key [conveyor.sizes] {', '.join(unknown)}")
-    if missing:
-        raise DesignError(f"{where}: [conveyor.sizes] lacks {', '.join(missing)}")
-    return Conveyor(choice, {role: _size(role, entry, where) for role, entry in sizes.items()})
+    values = {key: _number(table, key, where) for key in sorted(KEYS["conveyor"])}
+    for key, unit in (("xbw", "Hz"), ("offset", "V"), ("supply", "A")):
+        if values[key] <= 0:
+            raise DesignError(f"{where}: [conveyor] {key} must be positive, got {table[key]} {unit}")
+    return Conveyor(**values)

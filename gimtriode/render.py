@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import conveyor, kit
+from . import kit
 from .design import DesignError
 from .sizing import HALVES, shown
 
@@ -33,23 +33,38 @@ def quad_values(design, record):
 def conveyor_values(design, record, swing=0.15):
     values = quad_values(design, record)
     vcm, vc1 = design.target.vcm, design.target.vc1
-    values.update(swing=number(swing), ibias=f"{number(design.target.ibias * 1e6)}u", step="0.1", iext_max="1m",
+    values.update(swing=number(swing), ibias=f"{number(design.target.ibias * 1e6)}u", step="0.1", iext_max="200u",
                   short_limit=number(0.1 * 2 * swing), y_low=number(vcm - swing - 0.01),
                   y_high=number(vcm + swing + 0.01), y_min=number(vcm - swing), y_max=number(vcm + swing),
-                  gate_high=number(vc1 + swing), levels=[number(vc1 - swing), number(vc1), number(vc1 + swing)])
+                  gate_high=number(vc1 + swing), levels=[number(vc1 - swing), number(vc1), number(vc1 + swing)],
+                  z_sign="-1", z_step="2u")
     return values
 
 
-def dxccii_values(design):
-    sizes = {role: {"model": size.model, "w": number(size.w), "l": number(size.l)}
-             for role, size in design.conveyor.sizes.items()}
-    return {"design": shown(design.path), "sizes": sizes}
+def mismatch_values(design, record, drive=0.3):
+    """Levels of the multiplier's mismatch bench, every one from the sizing record; drive is the full-scale in1,d
+    and in2,d, and the full-scale product k drive^2 is printed in mV."""
+    levels, half = record.levels, drive / 2
+    vref, vc1 = levels["vref"], levels["vc1"]
+    return {"design": shown(design.path), "record": shown(design.record_path), "drive": number(drive),
+            "vref": number(vref), "vc1": number(vc1), "vc2": number(levels["vc2"]), "vcm": number(levels["vcm"]),
+            "in1_high": number(vref + half), "in1_low": number(vref - half), "in2_high": number(vc1 + half),
+            "in2_low": number(vc1 - half), "ibias": f"{number(levels['ibias_ua'])}u",
+            "cout": f"{number(levels['cout_pf'])}p",
+            "full_scale_mv": number(levels["k_per_volt"] * drive ** 2 * 1e3)}
+
+
+def dxccii_values(design, record):
+    levels = record.levels
+    return {"record": shown(design.record_path), "sizes": {role: part(device) for role, device in
+                                                          record.conveyor_devices.items()},
+            "compensation": [number(levels["compensation_p_um"]), number(levels["compensation_n_um"])]}
 
 
 def cell_values(design, record):
     devices = record.devices
-    values = {"design": shown(design.path), "record": shown(design.record_path),
-              "inverting": conveyor.INVERTING[design.conveyor.choice]}
+    values = {"design": shown(design.path), "record": shown(design.record_path), "inverting": True,
+              "midpoint": int(record.levels["midpoint_shifters"])}
     values.update({name: part(device) for name, device in devices.items()})
     values["sink"] = values["shifter_sink"]
     return values
@@ -70,8 +85,9 @@ def netlists(design, record, build="build"):
     written = [write("triode_quad.spice.j2", values, build / "cells" / "triode_quad.spice")]
     written += [write(f"{cell}.spice.j2", cells, build / "cells" / f"{cell}.spice")
                 for cell in ("triode_load", "level_shifter", "multiplier")]
-    written += [write("dxccii.spice.j2", dxccii_values(design), build / "cells" / "dxccii.spice"),
+    written += [write("dxccii.spice.j2", dxccii_values(design, record), build / "cells" / "dxccii.spice"),
                 write("quad.sp.j2", values, build / "benches" / "quad.sp"),
                 write("conveyor.sp.j2", bench, build / "benches" / "conveyor.sp"),
                 write("conveyor_offset.sp.j2", bench, build / "benches" / "conveyor_offset.sp")]
+    written.append(write("mismatch.sp.j2", mismatch_values(design, record), build / "benches" / "mismatch.sp"))
     return written

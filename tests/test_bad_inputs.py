@@ -1,6 +1,7 @@
 import errno
 import os
 import pathlib
+import re
 import shutil
 from pathlib import Path
 
@@ -44,10 +45,15 @@ def test_netlist_of_an_unknown_kit_writes_nothing(tmp_path, capsys):
     assert not build.exists() or not list(build.rglob("*.spice"))
 
 
-def test_size_that_is_not_a_finite_number_is_refused(tmp_path, capsys):
-    spec = project(tmp_path, GOOD.replace('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", nan, 0.5]'))
+def conveyor_target(key):
+    return re.search(rf"^{key} = .*$", GOOD[GOOD.index("[conveyor]"):], re.M)[0]
+
+
+def test_target_that_is_not_a_finite_number_is_refused(tmp_path, capsys):
+    spec = project(tmp_path, GOOD.replace(conveyor_target("xbw"), "xbw = nan"))
     build = tmp_path / "build"
-    one_line_error(capsys, ["netlist", str(spec), "--build", str(build)], "mirror: W must be a finite number in um")
+    one_line_error(capsys, ["netlist", str(spec), "--build", str(build)],
+                   f"{spec}: 'xbw' must be a finite number, got nan")
     assert not build.exists()
 
 
@@ -158,9 +164,12 @@ def test_too_small_width_is_reported_as_recorded(tmp_path, capsys):
                    "m1: W = 0.82 um in 2 fingers is 0.41 um a finger, under the kit's minimum of 0.42 um")
 
 
-def test_typed_width_is_reported_as_typed(tmp_path, capsys):
-    spec = project(tmp_path, GOOD.replace('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", -3.9, 0.5]'))
-    one_line_error(capsys, ["netlist", str(spec), "--build", str(tmp_path / "build")], "W = -3.9 um is under")
+def test_negative_target_is_reported_with_its_unit(tmp_path, capsys):
+    spec = project(tmp_path, GOOD.replace(conveyor_target("offset"), "offset = -1.5e-3"))
+    build = tmp_path / "build"
+    one_line_error(capsys, ["netlist", str(spec), "--build", str(build)],
+                   "[conveyor] offset must be positive, got -0.0015 V")
+    assert not build.exists()
 
 
 @pytest.mark.parametrize("temps, message", [

@@ -1,3 +1,5 @@
+import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -6,12 +8,20 @@ from gimtriode import design
 
 ROOT = Path(__file__).resolve().parent.parent
 GOOD = (ROOT / "designs" / "multiplier.toml").read_text()
+CONVEYOR = tomllib.loads(GOOD)["conveyor"]
+UNITS = {"xbw": "Hz", "offset": "V", "supply": "A"}
 
 
 def write(tmp_path, text):
     path = tmp_path / "spec.toml"
     path.write_text(text)
     return path
+
+
+def target(key):
+    """The line of a [conveyor] target as the design file has it."""
+    table = GOOD[GOOD.index("[conveyor]"):]
+    return re.search(rf"^{key} = .*$", table, re.M)[0]
 
 
 def test_default_design_loads():
@@ -21,19 +31,19 @@ def test_default_design_loads():
     assert loaded.target == design.Target(k=0.3, vdd=1.8, vcm=0.35, vc1=1.45, vc2=1.3, load=5000.0, cout=1e-12,
                                           ibias=10e-6)
     assert loaded.target.vcm < loaded.target.vc1 <= loaded.target.vdd
-    assert loaded.conveyor.choice == "class_a"
-    assert set(loaded.conveyor.sizes) == design.CHOICES["class_a"]
-    assert loaded.conveyor.sizes["mirror"] == design.Size("pfet_01v8", 2.0, 0.5)
-    assert loaded.conveyor.sizes["compensation"].model == "sky130_fd_pr__cap_mim_m3_1"
+    assert set(CONVEYOR) == design.KEYS["conveyor"] == set(UNITS)
+    assert loaded.conveyor == design.Conveyor(**{key: float(value) for key, value in CONVEYOR.items()})
+    assert all(isinstance(value, float) and value > 0 for value in vars(loaded.conveyor).values())
     assert loaded.record_path == ROOT / "designs" / "multiplier.sizes.toml"
 
 
 @pytest.mark.parametrize("change", [
     ("vc1 = 1.45", "vc1 = 1.8"),
     ("vc2 = 1.3", "vc2 = 1.8"),
-    ('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 0.42, 0.15]'),
-    ('compensation = ["cap_mim_m3_1", 9, 9]', 'compensation = ["cap_mim_m3_1", 1, 30]'),
     ('device = "nfet_01v8_lvt"', 'device = "nfet_01v8"'),
+    (target("xbw"), f"xbw = {round(CONVEYOR['xbw'])}"),
+    (target("offset"), "offset = 1e-300"),
+    (target("supply"), "supply = 5e-324"),
 ])
 def test_specification_at_a_limit_loads(tmp_path, change):
     old, new = change
@@ -41,31 +51,30 @@ def test_specification_at_a_limit_loads(tmp_path, change):
     design.load(write(tmp_path, GOOD.replace(old, new)))
 
 
-@pytest.mark.parametrize("change, message", [
-    # conveyor sizes
-    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 0.41, 1]'), "mirror: pfet_01v8: W = 0.41 um is under"),
-    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 2, 0.14]'),
-     "mirror: pfet_01v8: L = 0.14 um is under the kit's minimum"),
-    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", nan, 0.5]'),
-     "mirror: W must be a finite number in um, got nan"),
-    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 2, inf]'),
-     "mirror: L must be a finite number in um, got inf"),
-    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", "2u", 0.5]'), "mirror: W must be a finite number"),
-    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["nokit_pfet", 5, 1]'), "mirror: unknown device 'nokit_pfet'"),
-    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = [5, 1]'), r"mirror must be \[device, W, L\]"),
-    (('mirror = ["pfet_01v8", 2, 0.5]\n', ""), r"\[conveyor.sizes\] lacks mirror"),
-    (('mirror = ["pfet_01v8", 2, 0.5]', 'mirror = ["pfet_01v8", 2, 0.5]\nspare = ["pfet_01v8", 5, 1]'),
-     r"unknown key \[conveyor.sizes\] spare"),
-    (('compensation = ["cap_mim_m3_1", 9, 9]', 'compensation = ["cap_mim_m3_1", 0.9, 10]'), "W runs from 1 um to 30 um"),
-    (('compensation = ["cap_mim_m3_1", 9, 9]', 'compensation = ["cap_mim_m3_1", 10, 30.1]'),
-     "L runs from 1 um to 30 um"),
-    (('compensation = ["cap_mim_m3_1", 9, 9]', 'compensation = ["cap_mim_m3_1", nan, 9]'),
-     "compensation: W must be a finite number"),
+def conveyor_cases():
+    """Each [conveyor] target missing, not a finite number, zero and negative, as (old, new) and the message."""
+    cases = []
+    for key, unit in UNITS.items():
+        line, value = target(key), CONVEYOR[key]
+        cases += [((line + "\n", ""), rf"\[conveyor\] lacks {key}"),
+                  ((line, f"{key} = nan"), f"'{key}' must be a finite number, got nan"),
+                  ((line, f"{key} = inf"), f"'{key}' must be a finite number, got inf"),
+                  ((line, f"{key} = -inf"), f"'{key}' must be a finite number, got -inf"),
+                  ((line, f'{key} = "{value}"'), f"'{key}' must be a finite number, got '{value}'"),
+                  ((line, f"{key} = true"), f"'{key}' must be a finite number, got True"),
+                  ((line, f"{key} = 0"), rf"\[conveyor\] {key} must be positive, got 0 {unit}"),
+                  ((line, f"{key} = 0.0"), rf"\[conveyor\] {key} must be positive, got 0.0 {unit}"),
+                  ((line, f"{key} = {-value!r}"), rf"\[conveyor\] {key} must be positive, got {-value!r} {unit}")]
+    return cases
 
-    # conveyor choice and its table
-    (('choice = "class_a"', 'choice = "class_c"'), "choice 'class_c' does not exist"),
-    (('choice = "class_a"', 'choice = "class_a"\nk = 0.3'), r"unknown key \[conveyor\] k"),
-    (('[conveyor.sizes]', '[conveyor.spares]'), r"unknown key \[conveyor\] spares"),
+
+@pytest.mark.parametrize("change, message", [
+    # conveyor targets, the old format and the table
+    *conveyor_cases(),
+    ((target("xbw"), target("xbw") + '\nchoice = "class_a"'), r"unknown key \[conveyor\] choice"),
+    ((target("supply"), target("supply") + "\n\n[conveyor.sizes]\nmirror = [\"pfet_01v8\", 2, 0.5]"),
+     r"unknown key \[conveyor\] sizes"),
+    (("[conveyor]", "[conveyors]"), r"unknown key conveyors"),
 
     # target levels
     (("vc1 = 1.45", "vc1 = 1.81"), "vc1 = 1.81 V is above vdd = 1.8 V"),
@@ -123,6 +132,15 @@ def test_missing_target_table(tmp_path):
     start, end = GOOD.index("[target]"), GOOD.index("# M1, M1'")
     with pytest.raises(design.DesignError, match=r"the table \[target\] is missing"):
         design.load(write(tmp_path, GOOD[:start] + GOOD[end:]))
+
+
+def test_missing_conveyor_table(tmp_path):
+    start = GOOD.index("[conveyor]")
+    end = GOOD.find("\n[", start)
+    text = GOOD[:start] + (GOOD[end + 1:] if end >= 0 else "")
+    assert "xbw" not in text
+    with pytest.raises(design.DesignError, match=r"the table \[conveyor\] is missing"):
+        design.load(write(tmp_path, text))
 
 
 def test_missing_file(tmp_path):

@@ -1,4 +1,6 @@
+import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,8 +12,35 @@ TABLES = ROOT / "build" / "gmid"
 GOOD = (ROOT / "designs" / "multiplier.toml").read_text()
 RECORD = ROOT / "designs" / "multiplier.sizes.toml"
 
-MIRROR = 'mirror = ["pfet_01v8", 2, 0.5]'
 DEVICE = 'device = "nfet_01v8_lvt"'
+CONVEYOR = tomllib.loads(GOOD)["conveyor"]
+UNITS = {"xbw": "Hz", "offset": "V", "supply": "A"}
+
+
+def target(key):
+    """The line of a [conveyor] target as the design file has it."""
+    return re.search(rf"^{key} = .*$", GOOD[GOOD.index("[conveyor]"):], re.M)[0]
+
+
+def conveyor_cases():
+    """Each [conveyor] target missing, not a finite number, zero and negative, as (old, new) and the message."""
+    cases = []
+    for key, unit in UNITS.items():
+        line, value = target(key), CONVEYOR[key]
+        cases += [((line + "\n", ""), f"[conveyor] lacks {key}"),
+                  ((line, f"{key} = nan"), f"'{key}' must be a finite number, got nan"),
+                  ((line, f"{key} = inf"), f"'{key}' must be a finite number, got inf"),
+                  ((line, f'{key} = "{value}"'), f"'{key}' must be a finite number, got '{value}'"),
+                  ((line, f"{key} = false"), f"'{key}' must be a finite number, got False"),
+                  ((line, f"{key} = 0"), f"[conveyor] {key} must be positive, got 0 {unit}"),
+                  ((line, f"{key} = {-value!r}"), f"[conveyor] {key} must be positive, got {-value!r} {unit}")]
+    return cases
+
+
+def conveyor_table_removed():
+    start = GOOD.index("[conveyor]")
+    end = GOOD.find("\n[", start)
+    return GOOD[start:] if end < 0 else GOOD[start:end + 1]
 
 
 def size(spec, tables=TABLES):
@@ -50,17 +79,15 @@ def refused(capsys, spec, tables, message):
     (("ibias = 10e-6", "ibias = 10e-6\ngain = 2"), "unknown key [target] gain"),
     ((DEVICE, 'device = "nokit_nfet"'), "[triode] unknown device 'nokit_nfet'"),
     ((DEVICE, 'device = "pfet_01v8"'), "[triode] device pfet_01v8 is not an NMOS device"),
-    ((MIRROR, 'mirror = ["nokit_pfet", 2, 0.5]'), "mirror: unknown device 'nokit_pfet'"),
     (("k = 0.30", "k = -0.3"), "[target] k must be positive, got -0.3 /V"),
     (("k = 0.30", "k = 0"), "[target] k must be positive, got 0 /V"),
     (("vc1 = 1.45", "vc1 = 1.81"), "[target] vc1 = 1.81 V is above vdd = 1.8 V"),
     (("vc2 = 1.3", "vc2 = 1.81"), "[target] vc2 = 1.81 V is above vdd = 1.8 V"),
     (("load = 5000.0", "load = 0"), "[target] load must be positive, got 0 Ohm"),
     (("cout = 1e-12", "cout = nan"), "'cout' must be a finite number, got nan"),
-    (('choice = "class_a"', 'choice = "class_c"'), "[conveyor] choice 'class_c' does not exist"),
-    ((MIRROR, 'mirror = ["pfet_01v8", 2, 0.14]'),
-     "[conveyor.sizes] mirror: pfet_01v8: L = 0.14 um is under the kit's minimum of 0.15 um"),
-    ((MIRROR, 'mirror = ["pfet_01v8", nan, 0.5]'), "[conveyor.sizes] mirror: W must be a finite number in um, got nan"),
+    *conveyor_cases(),
+    ((target("xbw"), target("xbw") + '\nchoice = "class_a"'), "unknown key [conveyor] choice"),
+    ((conveyor_table_removed(), ""), "the table [conveyor] is missing"),
     (("[triode]\n" + DEVICE, ""), "the table [triode] is missing"),
     (("vc1 = 1.45", "vc1 = 1.0"), "condition (11) fails at ff_cold: margin -198 mV, 100 mV needed"),
     (("vc1 = 1.45", "vc1 = 1.297"), "condition (11) fails at ff_cold: margin 99 mV, 100 mV needed"),

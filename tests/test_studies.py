@@ -8,11 +8,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 STUDY = ROOT / "studies" / "conveyor"
-NETLISTS = ("class_a_round1.spice", "class_ab_round1.spice", "class_a_second.spice")
+NETLISTS = ("class_a_round1.spice", "class_ab_round1.spice", "class_a_second.spice", "class_a_built.spice")
 FAULTS = {
     "no generator": "class_ab.py",
     "empty sizes": "JSONDecodeError",
     "garbled sizes": "JSONDecodeError",
+    "garbled typed sizes": "TOMLDecodeError",
+    "typed size without a model": "class_a_built.toml: nulling must be [device, W, L]",
     "generator error": "Error 3",
     "generator writes nothing": "class_a_round1.spice: not written by any rule of the Makefile",
     "no comparison script": "reproduce.py",
@@ -62,7 +64,7 @@ def test_committed_netlists_reproduce():
     before = state()
     status, output = check()
     assert status == 0, output
-    assert "3 study netlists" in output
+    assert f"{len(NETLISTS)} study netlists" in output
     assert state() == before
 
 
@@ -135,6 +137,11 @@ def test_check_that_cannot_run_fails(study, fault):
         (study / "class_ab.json").write_text("")
     elif fault == "garbled sizes":
         (study / "class_ab.json").write_text('{"cc": 5, "ref": ["sky130_fd_pr__nfet_01v8", 4,')
+    elif fault == "garbled typed sizes":
+        (study / "class_a_built.toml").write_text('[conveyor.sizes]\nreference = ["nfet_01v8", 20,\n')
+    elif fault == "typed size without a model":
+        sizes = study / "class_a_built.toml"
+        sizes.write_text(sizes.read_text().replace('nulling = ["nfet_01v8", 6, 1]', 'nulling = ["nfet_01v8x", 6, 1]'))
     elif fault == "generator error":
         (study / "class_a_second.py").write_text((study / "class_a_second.py").read_text() + "\nraise SystemExit(3)\n")
     elif fault == "generator writes nothing":

@@ -32,8 +32,12 @@ def decks(candidate, quad_w, quad_l, folder):
     render.write("triode_quad.spice.j2", render.quad_values(loaded, record), cells / "triode_quad.spice")
     shutil.copyfile(candidate, cells / "dxccii.spice")
 
+    # every candidate of the study copies the X current to Z without inversion
+    values = render.conveyor_values(loaded, record)
+    values["z_sign"] = "1"
+
     def deck(template, vdd):
-        bench = render.write(template, render.conveyor_values(loaded, record), folder / template.removesuffix(".j2"))
+        bench = render.write(template, values, folder / template.removesuffix(".j2"))
         return spice.deck(bench.read_text(), cells, vdd)
 
     return lambda vdd: deck("conveyor.sp.j2", vdd), deck("conveyor_offset.sp.j2", 1.8)

@@ -1,6 +1,7 @@
 * behavioural conveyor that exercises the conveyor bench; it is a test input and never a design
+* each Z current is minus its X current, as in the pass-through conveyor
 .subckt dxccii y xp xn zp zn vcm ibias vdd vss
-.param gp=1 gn=1 fp=200meg fn=200meg ilp=300u iln=300u zgp=1 zgn=1 os=0 isup=150u rout=1 ring=0
+.param gp=1 gn=1 fp=200meg fn=200meg ilp=100u iln=100u zgp=1 zgn=1 os=0 isup=150u rout=1 ring=0
 rbias ibias vss 10k
 isup vdd vss {isup}
 vring ring vss sin(0 {ring} 100meg)
@@ -12,6 +13,6 @@ rn tn fn 1k
 cn fn vss {1 / (6.283185 * 1k * fn)}
 bxp vss xp i='ilp * tanh((v(fp) + v(ring) - v(xp)) / (ilp * rout))'
 bxn vss xn i='iln * tanh((v(fn) - v(xn)) / (iln * rout))'
-bzp vss zp i='zgp * ilp * tanh((v(fp) + v(ring) - v(xp)) / (ilp * rout))'
-bzn vss zn i='zgn * iln * tanh((v(fn) - v(xn)) / (iln * rout))'
+bzp zp vss i='zgp * ilp * tanh((v(fp) + v(ring) - v(xp)) / (ilp * rout))'
+bzn zn vss i='zgn * iln * tanh((v(fn) - v(xn)) / (iln * rout))'
 .ends

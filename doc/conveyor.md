@@ -1,16 +1,17 @@
 # DXCCII conveyor
 
-Each conveyor holds two voltage followers and copies their output currents to the Z terminals, so that
-Xp = Y, Xn = 2 VCM - Y, Izp = Ixp and Izn = Ixn (equation (1) of Section I of "DXCCII-Based Four-Quadrant Analog
-Multipliers Using Triode MOSFETs", in single-supply form). The core runs at VCM = 0.35 V, so both followers have
-PMOS input pairs. Each X terminal is driven by a class-A common-source output stage inside its follower loop, a
-cascoded PMOS source driven by the loop over a fixed cascoded NMOS sink. The Z terminal repeats that stage's
-devices with the same gate voltages.
+Each conveyor holds two voltage followers, Xp = Y and Xn = 2 VCM - Y, and passes each X current through its
+output device and a fold into the Z terminal of the same side, so that Izp = -Ixp and Izn = -Ixn (equation (1)
+of Section I of "DXCCII-Based Four-Quadrant Analog Multipliers Using Triode MOSFETs", in single-supply form, with
+both Z currents inverted). The multiplier therefore joins the Zn outputs at outp and the Zp outputs at outn. No
+device is copied by gate voltage, so the Z gain of one conveyor differs from that of another only by output
+conductances.
 
-The cell is rendered from gimtriode/templates/dxccii.spice.j2 with the sizes of the table [conveyor.sizes] of
-designs/multiplier.toml, which are typed by hand. Every current is mirrored from the 10 uA of ibias through the
-nfet_01v8 diode of the role reference. The topology was chosen in the study kept in studies/conveyor (the document
-"Conveyor topology study").
+The cell is rendered from gimtriode/templates/dxccii.spice.j2 with the sizes of the table [conveyor_devices] of
+designs/multiplier.sizes.toml. Every size in that table is written by the design procedure of gimtriode/conveyor.py
+from the bias point of the design file (section "Design procedure"), and none is typed by hand. The class-A
+conveyor that this design replaced, with its 26 hand-typed sizes, is kept with its generator and its figures in
+the document "Conveyor topology study".
 
 ## Ports
 
@@ -18,123 +19,169 @@ nfet_01v8 diode of the role reference. The topology was chosen in the study kept
 |---|---|---|
 | y | input | follower input, near VCM |
 | xp, xn | output | X terminals, Xp = Y and Xn = 2 VCM - Y, M1 across them |
-| zp, zn | output | Z terminals, Izp = Ixp and Izn = Ixn |
+| zp, zn | output | Z terminals, Izp = -Ixp and Izn = -Ixn, held near VCM by the load |
 | vcm | input | core common mode, a gate input |
 | ibias | input | 10 uA reference current from vdd |
 | vdd, vss | supply | 1.8 V and ground |
 
-## Devices
+## Circuit
 
-| Role | Device | W (um) | L (um) | Current by ratio (uA) |
-|---|---|---|---|---|
-| reference | nfet_01v8 | 20 | 2 | 10 |
-| bias_sink, bias_diode | nfet_01v8, pfet_01v8 | 8, 20 | 2, 2 | 4 in each of six branches |
-| cascode_diode_n, cascode_diode_p, tail_diode | nfet_01v8, pfet_01v8, pfet_01v8 | 2, 1, 4 | 2, 3, 2 | 4 |
-| fold_cascode_diode, fold_diode | nfet_01v8 | 0.8, 3.7 | 6, 4 | 4 |
-| tail | pfet_01v8 | 40 | 2 | 8 |
-| tail_cascode | pfet_01v8 | 60, two in parallel | 1 | 8 |
-| pair, difference_pair | pfet_01v8 | 20, 16 | 1, 1 | 4 |
-| fold_sink_p, fold_sink_n | nfet_01v8 | 7.4, 11.1 | 4, 4 | 8, 12 |
-| fold_cascode | nfet_01v8 | 4 | 1 | 4 |
-| mirror, mirror_cascode | pfet_01v8 | 2, 6 | 0.5, 0.5 | 4 |
-| out_source, out_cascode | pfet_01v8 | 9, 36 | 0.25, 1 | 36 at idle |
-| sink_cascode, sink | nfet_01v8 | 72, 72 | 1, 2 | 36 |
-| equaliser_tail, equaliser_pair | pfet_01v8 | 20, 20 | 2, 2 | 4 |
-| equaliser_load | nfet_01v8 | 3 | 8 | 2 |
-| nulling | nfet_01v8 | 6 | 1 | gate on vdd, triode |
-| compensation | cap_mim_m3_1 | 9 | 9 | about 0.16 pF |
+Each X terminal is the source of an nfet_01v8_lvt output device inside its follower's loop. The drain of that
+device is the fold node, which a PMOS source feeds with the sum of the X and Z sink currents. A PMOS common-gate
+device with its gate on vss carries the rest of the fold current into Z, where a second sink takes its idle share.
+The Z current is therefore the X sink current less the output device's current, which is minus the X current.
 
-Each follower is a PMOS-input folded cascode. The Xp follower has one pair on Y and Xp. The Xn follower is a
-difference stage of two 16/1 pairs, on Y and on Xn, each against vcm, whose tails are cascoded by two 60 um devices
-in parallel. The folded stage ends in a cascoded PMOS mirror of 2/0.5. The fold sinks have a diode of their own at
-L = 4 um and the fold cascodes a bias of their own, which lifts the fold nodes near 0.35 V and keeps the fold sinks
-saturated over the whole input range. Each loop is compensated by the MIM capacitor from X to the first stage's
-output, in series with a 6/1 nfet held in triode.
+Both followers are PMOS-input folded cascodes with a cascoded PMOS mirror, and each first stage's output drives
+the gate of its output device. The Xp follower has one pair on Y and Xp, in weak inversion at L = 1 um, so that its
+gate loads X little. The Xn follower is a difference stage of two pairs, on Y and on Xn, each against vcm, nearer
+strong inversion so that each pair takes the whole input swing. The two pairs have long matched tails and no
+tail cascode, because a cascode takes the headroom that the pair on the higher input needs at the top of the
+range. Each loop is compensated by a MIM capacitor from the first stage's output to vss.
 
-The Z sinks are drain-equalised. The X sink's drain swings with X from 0.2 V to 0.5 V while the Z sink sits at
-VCM, so a plain copy would follow the X sink only as well as its output conductance allows. Each Z sink cascode is
-therefore driven by a small PMOS-input amplifier that holds the drain of the Z bottom device equal to that of the
-X bottom device, so both bottom devices see the same gate and drain voltages. The amplifier adds nothing at X and
-takes 4 uA. Its loop crosses over at 13 MHz to 19 MHz with 52 to 55 degrees of margin.
+The X sinks are regulated cascodes. A small PMOS-input amplifier holds the drain of each X sink at vr, which is the
+reference's gate less the gate of a follower at one sixteenth of the sinks' current density, so that vr tracks the
+saturation voltage of the sinks over the corners. The X sink therefore keeps its current with X at 0.2 V, where a
+plain cascode would leave the Z gain short. A replica branch of the same form sets the gate of the Z sink cascodes
+and feeds the PMOS bias diode, whose drain sits under a copy of the fold's common-gate device, so that the fold
+sources, the X sinks and the Z sinks all work at the drain voltages of their own diodes.
 
-Loop margins were taken by injection at the feedback gate, at each locked corner, at three M1 gate levels and at
-Y = 0.2 V, 0.35 V and 0.5 V, on the study runs. Crossover lies at 39 MHz to 58 MHz, and the least margin is
-36.8 degrees with 5.0 dB of gain margin, on the Xp loop at ff_cold with Y at 0.2 V (47.8 degrees at tt). The
-margin scripts were scratch runs and are not kept.
+Every mirror is drawn in equal unit fingers of a quarter of ibias, so that mirror ratios are whole numbers of
+fingers of one width.
 
-The branches add up to 226 uA by their ratios. The simulated supply at tt (section "Sign-off figures") is 6.4 %
-lower, because the output sinks run at less drain-source voltage than the reference diode. tests/test_conveyor.py
-holds the two within 10 %.
+## Design procedure
 
-## Testbench and rows
+`gimtriode size designs/multiplier.toml` sizes the quad, the load and the shifters ("Sizing"), and then the
+conveyor from its bias point: ibias, VCM, the quad, the greatest M1 peak of the locked corners (ff_cold), and the
+targets of the table [conveyor] of the design file (X bandwidth, X offset sigma and the conveyor's supply share).
+Each fixed choice is a named parameter of gimtriode/conveyor.py with its reason beside it.
 
-The conveyor testbench (benches/conveyor.sp) loads the X terminals with side A of the triode quad, gates at VC1,
-and holds both Z terminals at VCM. The offset bench (benches/conveyor_offset.sp) holds the same circuit and finds
-only the operating point, so that its 40 mismatch samples stay short. Every row is held at every locked corner on
-the schematic.
-
-| Row | Limit | Figure |
+| Step | Rule | Parameters |
 |---|---|---|
-| conveyor_supply | at most 220 uA at 1.8 V | supply current of one conveyor, ibias included |
-| conveyor_xgain | at most 1 % | largest departure of dXp/dY from +1 and of dXn/dY from -1 at Y = VCM and VCM +/- 0.15 V |
-| conveyor_zgain | at most 1 % | largest departure of dIzp/dIxp and dIzn/dIxn from 1 at the same points |
-| conveyor_xbw | at least 80 MHz | -3 dB frequency of the slower follower, M1 as load |
-| conveyor_peak | at least 1.25 | X current at which the X differential falls 10 % short at full scale, over the M1 peak, worse end |
-| conveyor_offset | sigma at most 1.1 mV | X differential offset at Y = VCM, 40 samples at tt |
-| conveyor_settle | at most 1 % | peak-to-peak X left 50 ns after a 0.1 V step on Y, over the step, at three gate levels |
-| conveyor_xres | printed | closed-loop X output resistance at 1 kHz |
-| conveyor_xpeak | printed | AC peaking of the X followers, M1 as load |
+| idle current | X sink and Z sink each at 1.4 times the greatest M1 peak, in whole units of ibias / 4, the fold source at their sum | PEAK_FACTOR, UNITS |
+| supply | the branch sum, ibias included, refused above the supply share, with the highest k that the share allows | the design file's supply |
+| ibias mirrors | every NMOS sink, the reference and the fold sinks at gm/ID = 14 /V and L = 4 um | NMOS_GM_ID, NMOS_LENGTH |
+| pb mirrors | every PMOS source at gm/ID = 10 /V and L = 2 um, the tails at pb's gate at L = 8 um | PMOS_GM_ID, PMOS_LENGTH, TAIL_LENGTH |
+| vr | a follower of sixteen units on the reference's gate | VR_RATIO |
+| output device | nfet_01v8_lvt at L = 0.15 um and gm/ID = 22 /V carrying the sink current | OUTPUT_LENGTH, OUTPUT_GM_ID |
+| pairs | gate area from the offset target, 70 % of the variance to three pairs; the Xp pair at L = 1 um, the difference pairs at gm/ID = 10 /V at the shortest length that reaches the area | PAIR_SHARE, PAIR_LENGTH, DIFFERENCE_GM_ID |
+| compensation | MIM side from the pair's gm and a crossover of 1.25 times the X bandwidth target, or an eighth of the X node's pole where that is lower | CROSSOVER_MARGIN, X_POLE_RATIO |
+| load midpoint | repeated level shifters that carry six times the Z bias error of four Z outputs (3 sigma and a 1 % systematic part) | MIDPOINT_RATIO, MIDPOINT_SPREAD, Z_SYSTEMATIC in gimtriode/sizing.py |
 
-conveyor_settle is a row of the project's own, from the case "An oscillating conveyor can pass every binding row"
-of the document "Review table".
+The procedure prints, beside the sizes, the predicted conveyor supply, the X bandwidth, the X offset from the kit's
+mismatch figures, the Z bias error, the gate-drive margin of the output device and the PMOS input range at every
+locked corner and crossing, and the highest k that the supply share allows (0.337 /V for the design file). The
+gate-drive margin is the top of the first stage's output under the PMOS cascode mirror less the output device's
+gate with Y at VCM + 0.15 V, carrying its idle current and the M1 peak. It is 38 mV at ss_hot and 152 mV at ss,
+-40 C, 1.71 V. A target the prediction misses is printed, and the design file's targets are missed in X bandwidth
+(30.7 MHz predicted at ss_hot against 80 MHz) and offset (3.70 mV against 3 mV).
+
+The offset target of the design file is 3 mV, not the 1.1 mV of the row conveyor_offset (section "Attempts").
 
 ## Sign-off figures
 
 The figures below come from `signoff run signoff/multiplier.toml`, on the schematic, at the locked corners with
-their passives, with the quad of the sizing record as the X load ("Triode quad", section "Sizes and bias"). The
-supply is taken at 1.8 V at every corner.
+their passives, with the quad of the sizing record as the X load and the supply taken at 1.8 V. Offset and Z gain
+match are over 40 samples at tt.
 
 | Corner | Supply (uA) | X gain error (%) | Z gain error (%) | X bandwidth (MHz) | Peak ratio | Ringing (%) | Peaking (dB) | X resistance (Ohm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 211.6 | 0.28 | 0.106 | 95.3 | 2.02 | 0.16 | 0.44 | 0.61 |
-| ss_hot | 213.3 | 0.23 | 0.126 | 71.1 | 2.73 | 0.24 | 0 | 0.87 |
-| ff_cold | 208.9 | 0.65 | 0.126 | 126.7 | 1.34 | 0.10 | 1.78 | 0.48 |
-| sf | 211.1 | 0.39 | 0.102 | 95.8 | 1.92 | 0.17 | 0.71 | 0.65 |
-| fs | 212.1 | 0.25 | 0.112 | 93.4 | 2.13 | 0.15 | 0.06 | 0.59 |
+| tt | 195.1 | 4.09 | 0.61 | 36.5 | 1.88 | 2.21 | 2.69 | 3.37 |
+| ss_hot | 196.2 | 6.17 | 0.64 | 31.6 | 2.54 | 2.48 | 1.67 | 3.61 |
+| ff_cold | 193.6 | 4.63 | 0.70 | 44.0 | 1.26 | 2.19 | 3.75 | 2.84 |
+| sf | 195.3 | 8.41 | 0.68 | 38.3 | 1.82 | 1.73 | 2.38 | 2.60 |
+| fs | 194.9 | 2.87 | 0.56 | 34.6 | 1.96 | 2.87 | 2.78 | 4.31 |
 
-The supply, X gain, Z gain, peak and settling rows are met at every locked corner. The X bandwidth is met at four
-corners and missed at ss_hot, where the sign-off takes the MIM capacitance at its high corner and the slow devices
-lower the crossover. The study runner (studies/conveyor/bench.py) gave 84.7 MHz there. The least loop margin
-(section "Devices") leaves no room to shrink the capacitor. The miss stands open in signoff/pending.
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| conveyor_supply | at most 220 uA | 193.6 uA to 196.2 uA | met |
+| conveyor_xgain | at most 1 % | 2.87 % to 8.41 % | missed |
+| conveyor_zgain | at most 1 %, against -1 | 0.56 % to 0.70 % | met |
+| conveyor_xbw | at least 80 MHz | 31.6 MHz at ss_hot | missed |
+| conveyor_peak | at least 1.25 | 1.26 at ff_cold | met |
+| conveyor_offset | sigma at most 1.1 mV | 4.29 mV | missed |
+| conveyor_zmatch | sigma at most 0.2 % | 0.0014 % | met |
+| conveyor_settle | at most 1 % | 1.73 % to 2.87 % | missed |
+
+conveyor_zmatch is a row of the project's own (finding 11 of the document "Review table"). Its figure is the mean
+of the two Z gains at Y = VCM, from a change of 4 uA in the X current, away from -1, and its sigma is the de line
+of the feedthrough budget ("gimtriode architecture", section "Budgets"). The conveyor_zgain figure at Y = 0.2 V at
+ss_hot is -0.9993 for Zp and -0.9936 for Zn (tests/test_conveyor.py).
 
 ## Mismatch
 
-The offset over the 40 mismatch samples of the sign-off has a sigma of 10.8 mV, far over the 1.1 mV row, because
-the smaller mirror and difference pairs that bought the loop its margin match worse. The PMOS mirrors, the pairs
-and the fold sinks carry most of it. Input devices large enough for the row would cost the X bandwidth
-("Conveyor topology study", section "Offset against bandwidth"). The miss stands open in signoff/pending.
+The X offset over the 40 samples has a sigma of 4.29 mV against 3.70 mV predicted, 16 % over the prediction. The
+prediction sums the threshold mismatch of the pairs, the fold sinks and the PMOS mirrors, each referred to the
+input by its gm over the pair's. At the sizes of the record, the mirrors of L = 2 um and the fold sinks carry about
+70 % of the variance, so a larger pair area lowers the offset little (section "Attempts").
 
-The Z stage repeats the output stage by gate voltage, so the Z gain scatters under mismatch as two output devices
-at the same gate voltage do, by 1.7 % to 2 % sigma ("gimtriode architecture", section "Budgets"). The feedthrough
-budget allows 0.2 % for the Z gain mismatch of the two conveyors. No row of the conveyor holds the Z gain
-mismatch, and the locked feedthrough rows of the multiplier will. The pass-through conveyor of the architecture
-takes the Z current from the output device itself (the document "Review table", finding 11).
+The Z gain match is 0.0014 % sigma, so the de line of the in1 feedthrough budget comes to almost nothing. On the
+multiplier's schematic (40 samples at tt, `signoff run`), feedthrough_in1 is 0.0396 and feedthrough_in2 is 0.0367
+at mean plus 3 sigma, against 0.01778. The class-A conveyor gave 0.23 and 0.088. The in1 feedthrough now comes
+from the Xn gain, which follows the ratio of the two tails of the difference stage and the gm of its pairs, and
+from dG/G of M1 and M1'. The in2 feedthrough follows the X offset, and an X offset of about 2 mV sigma a conveyor
+would bring it to the limit. The output common mode stays within 27.6 mV of VCM at mean plus 3 sigma (row
+multiplier_out_cm), with the load midpoint driven by three shifters, and the differential output offset has a
+sigma of 1.86 mV, 6.9 % of the full-scale product.
 
-## Where the input range closes
+## Attempts
 
-`python3 studies/conveyor/input_range.py cells/dxccii.spice` sweeps Y upward from VCM at the crossings and reports
-the first Y at which a follower's gain leaves 1 %.
+The X loop, the offset and the X bandwidth were sized together. Each attempt below was a run of the conveyor
+testbench at the five locked corners (tt, ss at 85 C and 1.71 V, ff at -40 C and 1.89 V, sf, fs) on the schematic,
+made while the procedure was written. The offset of the attempts is the procedure's prediction, and only the last
+was run over 40 samples.
 
-| Case | Xp follower | Xn follower |
-|---|---|---|
-| tt, 27 C, 1.8 V | above 0.65 V | 0.565 V |
-| ss, -40 C, 1.71 V | above 0.65 V | 0.380 V |
-| sf, -40 C, 1.71 V | 0.615 V | 0.365 V |
-| fs, -40 C, 1.71 V | above 0.65 V | 0.445 V |
-| ff, 85 C, 1.71 V | above 0.65 V | 0.585 V |
+| Attempt | Pairs (W/L, um) | Compensation | Offset (mV) | X bandwidth (MHz) | Peaking (dB) | Ringing (%) |
+|---|---|---|---|---|---|---|
+| 1 | both 114.8/1, weak inversion, mirror 11.5/4 | crossover at 1.25 x 80 MHz | not predicted | 52.9 to 65.9 | 3.7 to 5.2 | 12.5 to 28.7, slow settling |
+| 2 | 30.5/4 and 21.6/8 | crossover at 1.25 x 80 MHz | not predicted | 192 to 270 | 15.9 to 21.0 | 640 to 856, oscillating |
+| 3 | 30.5/4 and 18.1/4, mirror at 2.5 uA | crossover at 1.25 x 80 MHz | 3.12 | 107 to 118 | 19.9 to 43.4 | 796 to 850, oscillating |
+| 4 | 30.5/4 and 18.1/4, mirror at 5 uA | crossover at 1.25 x 80 MHz | 3.76 | 57.6 to 115 | 23.2 to 30.6 | 235 to 657, oscillating |
+| 5 | 32.6/1 and 18.1/4 | crossover at an eighth of the X pole | 3.69 | 36.4 to 40.6 | 1.7 to 2.5 | 0.90 to 2.45 |
+| as built | 32.6/1 and 18.1/4, tails without cascode | as attempt 5 | 3.70, 4.29 measured | 31.6 to 44.0 | 1.7 to 3.7 | 1.73 to 2.87 |
 
-The Xn follower closes first in every case. Its input Xn falls as Y rises, and at the top of the range its
-difference pair on Xn and its cascoded tail run out of headroom below vdd. At tt and ff, 85 C the range reaches
-past the full-scale Y of 0.5 V. At the cold crossings at 1.71 V it closes below 0.5 V, and at sf, -40 C, 1.71 V
-only 15 mV above VCM, so the block is not yet usable at the low-supply cold corners of the specification's range.
-The crossing study stands open in signoff/pending.
+AC runs at tt on attempt 5 gave a peak of 10 dB on the Xn follower with the crossover at a quarter of the X pole,
+4 dB at a sixth and 2 dB at an eighth. An added 0.2 pF on the fold node of the difference stage raised the peak
+from 10 dB to 23 dB, and a mirror held still by a large capacitor lowered it to 4 dB, so the fold nodes and the
+mirror set the poles that the crossover has to clear, more than the X node. At the row's 1.1 mV target the
+procedure gives pairs of 243 um2 and 296 um2 and predicts 3.19 mV, because the mirrors and the fold sinks set the
+floor, with a predicted X bandwidth of 13.5 MHz at ss_hot. The offset row would need mirrors and fold sinks of
+several times today's area, whose poles would then fall under the crossover. Neither conveyor_offset nor
+conveyor_xbw is met, and both stand in signoff/pending with these figures.
+
+## Where the conveyor falls short
+
+The Xn follower loses gain at the ends of the input range, 2.9 % to 8.4 % at VCM + 0.15 V or VCM - 0.15 V, so
+conveyor_xgain is missed at every corner while the Xp follower stays within 0.4 %. The procedure's PMOS input range
+(the room left under vdd for the pair and its tail with Y at VCM + 0.15 V) is short of its 100 mV spare at every
+locked corner and negative at the cold crossings. At ss, -40 C, 1.71 V the Xp follower gave a gain of 0.967 at
+VCM + 0.15 V, with its tail 78 mV under vdd, while the predicted gate drive of the output device was still 152 mV
+(tests/test_conveyor.py, a listed miss). The ringing left 50 ns after a 0.1 V step is 1.7 % to 2.9 %, from the
+Xn loop.
+
+The supply, Z gain, Z gain match and peak rows are met at every locked corner. conveyor_peak is met with less than
+1 % to spare at ff_cold.
+
+## Second bias point
+
+The same procedure sizes designs/multiplier_vcm040.toml, which differs from designs/multiplier.toml only in
+VCM = 0.40 V, with no hand edit. Its record predicts a gate-drive margin of -35 mV at ss_hot, which the procedure
+prints as a shortfall. The table was made by
+
+    gimtriode size designs/multiplier_vcm040.toml
+    gimtriode netlist designs/multiplier_vcm040.toml --build build/vcm040
+    for corner in tt ss_hot ff_cold sf fs; do
+        python3 -m gimtriode.spice build/vcm040/benches/conveyor.sp --cells build/vcm040/cells --corner $corner
+    done
+
+with the supply taken at each corner's own vdd.
+
+| Corner | Supply (uA) | X gain error (%) | Z gain error (%) | X bandwidth (MHz) | Peak ratio | Ringing (%) |
+|---|---|---|---|---|---|---|
+| tt | 186.0 | 9.09 | 0.60 | 34.5 | 1.95 | 2.49 |
+| ss_hot | 186.9 | 16.0 | 0.64 | 32.6 | 2.67 | 2.55 |
+| ff_cold | 184.7 | 7.29 | 0.66 | 38.2 | 1.30 | 1.54 |
+| sf | 186.2 | 28.7 | 0.67 | 35.9 | 1.92 | 2.14 |
+| fs | 185.8 | 3.84 | 0.54 | 32.8 | 2.03 | 2.98 |
+
+At VCM = 0.40 V the supply, Z gain and peak rows are met as at 0.35 V. The Xn gain error grows, because the
+pairs run with 50 mV less headroom under vdd.
