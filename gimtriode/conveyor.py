@@ -1,7 +1,7 @@
 import dataclasses
 import math
 
-from . import kit
+from . import devices, kit
 from .design import DesignError
 from .devices import FINGER_WIDTH, Device, fingered, on_grid
 
@@ -111,12 +111,10 @@ def density_width(table, l, gm_id, current, vds=0.6):
 
 
 def reach(table, gm_id, current, area):
-    """The shortest table length at which a device at gm_id carrying current reaches the gate area."""
-    for l in table.lengths:
-        w = current / table.at_gm_id(gm_id, float(l), 0.5).id_w
-        if w * l >= area and w >= kit.device(table.device).w_min:
-            return fingered(table.device, w, float(l))
-    raise ConveyorError(f"no table length of {table.device} gives {area:.0f} um2 at gm/ID = {gm_id:g} /V")
+    device = devices.reach(table, gm_id, current, area, 0.5)
+    if device is None:
+        raise ConveyorError(f"no table length of {table.device} gives {area:.0f} um2 at gm/ID = {gm_id:g} /V")
+    return device
 
 
 def x_pole(sizes, branches, at, bias, role):
