@@ -106,10 +106,6 @@ def width(table, l, gm_id, current, vds, vsb=0.0):
     return fingered(table.device, current / table.at_gm_id(gm_id, l, vds, vsb).id_w, l)
 
 
-def density_width(table, l, gm_id, current, vds=0.6):
-    return current / table.at_gm_id(gm_id, l, vds).id_w
-
-
 def reach(table, gm_id, current, area):
     device = devices.reach(table, gm_id, current, area, 0.5)
     if device is None:
