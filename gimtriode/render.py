@@ -34,10 +34,9 @@ def conveyor_values(design, record, swing=0.15):
     values = quad_values(design, record)
     vcm, vc1 = design.target.vcm, design.target.vc1
     values.update(swing=number(swing), ibias=f"{number(design.target.ibias * 1e6)}u", step="0.1", iext_max="200u",
-                  short_limit=number(0.1 * 2 * swing), y_low=number(vcm - swing - 0.01),
-                  y_high=number(vcm + swing + 0.01), y_min=number(vcm - swing), y_max=number(vcm + swing),
+                  short_limit=number(0.1 * 2 * swing), y_min=number(vcm - swing), y_max=number(vcm + swing),
                   gate_high=number(vc1 + swing), levels=[number(vc1 - swing), number(vc1), number(vc1 + swing)],
-                  z_sign="-1", z_step="2u")
+                  z_sign="-1", halvings=7, tran_step="0.2n")
     return values
 
 
@@ -88,6 +87,7 @@ def netlists(design, record, build="build"):
     written += [write("dxccii.spice.j2", dxccii_values(design, record), build / "cells" / "dxccii.spice"),
                 write("quad.sp.j2", values, build / "benches" / "quad.sp"),
                 write("conveyor.sp.j2", bench, build / "benches" / "conveyor.sp"),
-                write("conveyor_offset.sp.j2", bench, build / "benches" / "conveyor_offset.sp")]
+                write("conveyor_offset.sp.j2", bench, build / "benches" / "conveyor_offset.sp"),
+                write("conveyor_supply.sp.j2", bench, build / "benches" / "conveyor_supply.sp")]
     written.append(write("mismatch.sp.j2", mismatch_values(design, record), build / "benches" / "mismatch.sp"))
     return written

@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "designs" / "multiplier.sizes.toml"
 
 NAMES = ["cells/triode_quad.spice", "cells/triode_load.spice", "cells/level_shifter.spice", "cells/multiplier.spice",
-         "cells/dxccii.spice", "benches/quad.sp", "benches/conveyor.sp", "benches/conveyor_offset.sp", "benches/mismatch.sp"]
+         "cells/dxccii.spice", "benches/quad.sp", "benches/conveyor.sp", "benches/conveyor_offset.sp",
+         "benches/conveyor_supply.sp", "benches/mismatch.sp"]
 TABLES = ROOT / "build" / "gmid"
 
 

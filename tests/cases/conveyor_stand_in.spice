@@ -1,5 +1,8 @@
 * behavioural conveyor that exercises the conveyor bench; it is a test input and never a design
 * each Z current is minus its X current, as in the pass-through conveyor
+* the current limit turns within ilp * rout, some tens of microvolts, so the voltage tolerance is set below it;
+* otherwise an op started from a distant point can stop on a current the limit does not allow
+.option reltol=1e-5
 .subckt dxccii y xp xn zp zn vcm ibias vdd vss
 .param gp=1 gn=1 fp=200meg fn=200meg ilp=100u iln=100u zgp=1 zgn=1 os=0 isup=150u rout=1 ring=0
 rbias ibias vss 10k

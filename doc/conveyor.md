@@ -77,6 +77,32 @@ gate with Y at VCM + 0.15 V, carrying its idle current and the M1 peak. It is 38
 
 The offset target of the design file is 3 mV, not the 1.1 mV of the row conveyor_offset (section "Attempts").
 
+## Testbenches
+
+Three testbenches are rendered from gimtriode/templates with the levels of the design file. Each loads X with the
+quad of the sizing record through current sensors and holds both Z terminals at VCM.
+
+| Testbench | Analyses | Figures |
+|---|---|---|
+| benches/conveyor.sp | ac from 1 kHz to 10 GHz at Y = VCM, ac at 1 kHz at VCM - 0.15 V and VCM + 0.15 V, ac at 1 kHz of a test current into Xp, op points for the peak current, three transients of 120 ns | xgain_err_pct, zgain_err_pct, xbw_mhz, xpeak_db, supply_ua, offset_mv, xres_ohm, peak_m1_ua, peak_ratio, ringing_pct |
+| benches/conveyor_supply.sp | op | supply_ua |
+| benches/conveyor_offset.sp | ac at 1 kHz of a current between the X terminals | zmatch_pct, offset_mv |
+
+The X and Z gains are the real parts of the small-signal ratios at 1 kHz, and the supply and the offset come from
+the operating point of the first ac, which option keepopinfo keeps as a plot of its own. In the HSPICE
+compatibility mode that the kit's models are read in, ngspice finds the operating point afresh at every point of
+a dc sweep, and the conveyor needs gmin stepping to find it, so every operating point costs about 1.3 s at tt and
+the testbenches solve as few as they can. The peak current at each end of the input range is found by halving the
+extra load between 0 and 200 uA seven times, and the figure is read linearly between the ends of the last
+bracket, which is 1.6 uA wide. The supply row is run at vdd = 1.8 V at every corner, so it has a testbench of
+its own that solves one operating point.
+
+The earlier form of benches/conveyor.sp took the gains as derivatives of a dc sweep of Y in 5 mV steps and the peak
+current from dc sweeps of the extra load in 2 uA steps. Both forms were run with ngspice at tt on the netlist of a
+`signoff run` (the quad as extracted). The X gain error came to 4.079 % against 4.085 %, the Z gain error to 0.6106
+% against 0.6107 %, and the peak ratio to 1.88266 against 1.88265. The transients take a largest step of 0.2 ns
+instead of 0.05 ns, and the ringing came to 2.19 % against 2.21 %. The run took 28 s instead of 377 s.
+
 ## Sign-off figures
 
 The figures below come from `signoff run signoff/multiplier.toml`, on the schematic, at the locked corners with
@@ -103,7 +129,7 @@ match are over 40 samples at tt.
 | conveyor_settle | at most 1 % | 1.73 % to 2.87 % | missed |
 
 conveyor_zmatch is a row of the project's own (finding 11 of the document "Review table"). Its figure is the mean
-of the two Z gains at Y = VCM, from a change of 4 uA in the X current, away from -1, and its sigma is the de line
+of the two Z gains at Y = VCM, at 1 kHz and from a current between the X terminals, away from -1, and its sigma is the de line
 of the feedthrough budget ("gimtriode architecture", section "Budgets"). The conveyor_zgain figure at Y = 0.2 V at
 ss_hot is -0.9993 for Zp and -0.9936 for Zn (tests/test_conveyor.py).
 
