@@ -2,8 +2,9 @@ Review table
 ============
 
 Every finding of "Design review of the architecture" and every case of the second review of the plan is entered
-here once. Rows 1 to 15 carry the finding numbers of "Design review of the architecture". The last four rows are
-the cases of the second review, which came from a second reading of the architecture and the specification. Where
+here once. Rows 1 to 15 carry the finding numbers of "Design review of the architecture". The next row came from
+the sign-off's run time on two cores, and the last four rows are the cases of the second review, which came from a
+second reading of the architecture and the specification. Where
 the test is not built yet, the row names the part that will carry it or the open row of signoff/pending that
 stands for it.
 
@@ -128,7 +129,7 @@ gap in the tests.
      - high
      - k follows from the supply row, and the conveyor's design procedure is to report the highest k that the
        supply allows.
-     - ``gimtriode size`` prints the highest k (0.337 /V for the design file), and tests/test_conveyor.py holds a
+     - ``gimtriode size`` prints the highest k (0.313 /V for the design file), and tests/test_conveyor.py holds a
        k target 5 % over it refused and a supply share just under the conveyor's supply refused. conveyor_supply
        and conveyor_peak are met at every locked corner.
    * - 14
@@ -150,6 +151,16 @@ gap in the tests.
        and tests/test_conveyor.py runs the conveyor there at Y = VCM + 0.15 V. That run misses by 3.3 %, from the
        Xp tail's headroom rather than the gate drive, and stays in as a listed miss. The crossings stand open as
        gimtriode:study:crossings.
+   * - The replica loop's regulator on pb
+     - With the regulators' tails on pb, the replica branch's regulator draws its tail current from the loop
+       that it regulates. The conveyor's operating point then needed true gmin stepping at every locked corner,
+       and in the kit's compatibility mode ngspice solves the operating point afresh at every dc point, so the
+       conveyor bench took 377 s at tt and the sign-off ran past its time on two cores.
+     - medium
+     - The regulators' tails take their gate from a PMOS diode of their own, fed by a unit sink from ibias
+       (2.5 uA more supply). The benches take gains from ac analyses, skip the first Newton attempt and use KLU.
+     - tests/test_conveyor.py runs the conveyor's operating point at the five locked corners and fails on true
+       gmin stepping; with the tails moved back to pb it failed at all five.
    * - Mismatch offset in the DC error
      - An offset between the vref shifter and the in1 shifters adds about 4 G1 times the offset to the summed Z
        current. With ideal conveyors and M1 of 8 um by 10 um a side, 1 mV on the vref path raised the DC error

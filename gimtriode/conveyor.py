@@ -152,7 +152,7 @@ def currents(bias):
 
 def supply(branches):
     """Supply current of one conveyor, ibias included, branch by branch from vdd."""
-    return (branches["reference"] + branches["vr"] + branches["replica"] + 2 * branches["bias"]
+    return (branches["reference"] + branches["vr"] + branches["replica"] + 3 * branches["bias"]
             + 3 * branches["regulator"] + 3 * branches["tail"] + 4 * branches["mirror"] + 2 * branches["fold_source"])
 
 

@@ -353,3 +353,21 @@ def test_ten_times_the_midpoint_current_moves_the_common_mode_further(midpoint):
     print(f"{10 * current:.2f} uA into both outputs: output common mode {moved['ten'] * 1e3:+.1f} mV")
     assert abs(moved["ten"]) > max(0.020, abs(moved["plus"]), abs(moved["minus"])), \
         f"{10 * current:.2f} uA into both outputs moves the output common mode by {moved['ten'] * 1e3:+.1f} mV"
+
+
+# the operating point at every locked corner, which dynamic gmin stepping must find without the slower fallback
+
+@pytest.fixture(scope="module")
+def operating_points(sized, tmp_path_factory):
+    bench = (sized.build / "benches" / "conveyor_supply.sp").read_text()
+    runs = [spice.Run(spice.deck(bench, sized.build / "cells", corner.vdd), corner.name, corner.process, corner.temp)
+            for corner in kit.CORNERS]
+    return {run.name: figures.log.read_text() for run, figures in
+            spice.pool(runs, tmp_path_factory.mktemp("operating_point_runs"), WORKERS)}
+
+
+@pytest.mark.parametrize("corner", [corner.name for corner in kit.CORNERS])
+def test_operating_point_needs_no_true_gmin_stepping(operating_points, corner):
+    log = operating_points[corner]
+    assert "dynamic gmin stepping completed" in log.lower(), f"no dynamic gmin stepping completed at {corner}"
+    assert "true gmin stepping" not in log.lower(), f"the operating point at {corner} needed true gmin stepping"

@@ -1,3 +1,4 @@
+{% include 'op_options.j2' %}
 * M1 as the X load through current sensors, Z held at the core common mode
 .param vcm={{ vcm }} vc1={{ vc1 }} swing={{ swing }}
 vsup vdd 0 {vdd}

@@ -1,3 +1,4 @@
+{% include 'op_options.j2' %}
 .param vref={{ vref }} vc1={{ vc1 }} vc2={{ vc2 }}
 
 * both inputs differential about their common modes, ibias drawn from the supply

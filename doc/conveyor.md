@@ -43,7 +43,10 @@ reference's gate less the gate of a follower at one sixteenth of the sinks' curr
 saturation voltage of the sinks over the corners. The X sink therefore keeps its current with X at 0.2 V, where a
 plain cascode would leave the Z gain short. A replica branch of the same form sets the gate of the Z sink cascodes
 and feeds the PMOS bias diode, whose drain sits under a copy of the fold's common-gate device, so that the fold
-sources, the X sinks and the Z sinks all work at the drain voltages of their own diodes.
+sources, the X sinks and the Z sinks all work at the drain voltages of their own diodes. The regulators' tails
+take their gate from a PMOS diode of their own, fed by a unit sink from ibias. On pb, the replica branch's
+regulator would draw its tail current from the loop that it regulates, and ngspice then needed true gmin stepping
+to find every operating point (a dc sweep of Y over 65 points at tt took 78 s, against 31 s with the diode).
 
 Every mirror is drawn in equal unit fingers of a quarter of ibias, so that mirror ratios are whole numbers of
 fingers of one width.
@@ -69,7 +72,7 @@ Each fixed choice is a named parameter of gimtriode/conveyor.py with its reason 
 
 The procedure prints, beside the sizes, the predicted conveyor supply, the X bandwidth, the X offset from the kit's
 mismatch figures, the Z bias error, the gate-drive margin of the output device and the PMOS input range at every
-locked corner and crossing, and the highest k that the supply share allows (0.337 /V for the design file). The
+locked corner and crossing, and the highest k that the supply share allows (0.313 /V for the design file). The
 gate-drive margin is the top of the first stage's output under the PMOS cascode mirror less the output device's
 gate with Y at VCM + 0.15 V, carrying its idle current and the M1 peak. It is 38 mV at ss_hot and 152 mV at ss,
 -40 C, 1.71 V. A target the prediction misses is printed, and the design file's targets are missed in X bandwidth
@@ -203,11 +206,11 @@ with the supply taken at each corner's own vdd.
 
 | Corner | Supply (uA) | X gain error (%) | Z gain error (%) | X bandwidth (MHz) | Peak ratio | Ringing (%) |
 |---|---|---|---|---|---|---|
-| tt | 186.0 | 9.09 | 0.60 | 34.5 | 1.95 | 2.49 |
-| ss_hot | 186.9 | 16.0 | 0.64 | 32.6 | 2.67 | 2.55 |
-| ff_cold | 184.7 | 7.29 | 0.66 | 38.2 | 1.30 | 1.54 |
-| sf | 186.2 | 28.7 | 0.67 | 35.9 | 1.92 | 2.14 |
-| fs | 185.8 | 3.84 | 0.54 | 32.8 | 2.03 | 2.98 |
+| tt | 189.1 | 9.08 | 0.60 | 34.4 | 1.95 | 2.22 |
+| ss_hot | 190.0 | 16.0 | 0.64 | 32.5 | 2.67 | 2.43 |
+| ff_cold | 187.8 | 7.27 | 0.66 | 38.3 | 1.30 | 1.62 |
+| sf | 189.3 | 28.6 | 0.67 | 35.8 | 1.92 | 1.85 |
+| fs | 189.0 | 3.83 | 0.54 | 32.8 | 2.03 | 2.72 |
 
 At VCM = 0.40 V the supply, Z gain and peak rows are met as at 0.35 V. The Xn gain error grows, because the
 pairs run with 50 mV less headroom under vdd.

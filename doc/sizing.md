@@ -116,15 +116,15 @@ over the prediction, with the miss of the prediction.
 | Figure | tt | ff_cold | ss_hot | sf | fs |
 |---|---|---|---|---|---|
 | k (1/V) | 0.2841 / 0.3007 (+5.9 %) | 0.2915 / 0.3119 (+7.0 %) | 0.2739 / 0.2888 (+5.5 %) | 0.2847 / 0.3018 (+6.0 %) | 0.2836 / 0.2995 (+5.6 %) |
-| noise at 1 MHz (nV/rtHz) | 56.7 / 63.4 (+11.8 %) | 40.5 / 44.7 (+10.4 %) | 73.0 / 82.9 (+13.5 %) | 55.5 / 62.6 (+12.8 %) | 58.0 / 64.3 (+10.7 %) |
-| supply (uA) | 453.5 / 485.0 (+6.9 %) | 450.2 / 485.0 (+7.7 %) | 455.3 / 485.0 (+6.5 %) | 454.1 / 485.0 (+6.8 %) | 452.9 / 485.0 (+7.1 %) |
+| noise at 1 MHz (nV/rtHz) | 56.4 / 63.4 (+12.4 %) | 40.4 / 44.7 (+10.7 %) | 72.6 / 82.9 (+14.2 %) | 55.2 / 62.6 (+13.3 %) | 57.8 / 64.3 (+11.3 %) |
+| supply (uA) | 459.7 / 490.0 (+6.6 %) | 456.5 / 490.0 (+7.3 %) | 461.5 / 490.0 (+6.2 %) | 460.2 / 490.0 (+6.5 %) | 459.2 / 490.0 (+6.7 %) |
 | G1 (uS) | 43.62 / 46.10 (+5.7 %) | 67.25 / 71.45 (+6.2 %) | 31.99 / 33.85 (+5.8 %) | 44.09 / 46.54 (+5.6 %) | 43.13 / 45.65 (+5.9 %) |
 | R_M2 (Ohm) | 5053 / 5006 (-0.9 %) | 3285 / 3311 (+0.8 %) | 6859 / 6724 (-2.0 %) | 4953 / 4919 (-0.7 %) | 5160 / 5096 (-1.2 %) |
 | VCM (V) | 0.3528 / 0.3498 (-0.8 %) | 0.3335 / 0.3324 (-0.3 %) | 0.3636 / 0.3590 (-1.3 %) | 0.3758 / 0.3730 (-0.8 %) | 0.3297 / 0.3264 (-1.0 %) |
 
 The same run gave a DC error of 2.46 % to 5.58 % (3.49 % at tt, 5.58 % at fs), larger than the 2.53 % to 3.28 % of
 the class-A conveyor, because the pass-through conveyor's Xn follower loses gain at the ends of the input range
-("DXCCII conveyor", section "Where the conveyor falls short"), and supplies of 450.2 uA to 455.3 uA at each
+("DXCCII conveyor", section "Where the conveyor falls short"), and supplies of 456.5 uA to 461.5 uA at each
 corner's own supply. The locked rows are measured by the multiplier's benches in the sign-off, not here.
 
 The test tests/test_prediction.py sizes the design afresh, runs the same decks at tt, and holds k and the noise
