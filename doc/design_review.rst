@@ -109,8 +109,8 @@ gap in the tests.
      - high
      - Each Z current is the X output device's own drain current, folded into Z, in the pass-through conveyor
        ("DXCCII conveyor", section "Circuit").
-     - conveyor_zmatch, a row of the project's own, met at 0.0014 % sigma over 40 samples. feedthrough_in1 on the
-       multiplier's schematic fell from 0.23 to 0.0396 at mean plus 3 sigma and is still missed, now led by the Xn
+     - conveyor_zmatch, a row of the project's own, met at 0.0016 % sigma over 40 samples. feedthrough_in1 on the
+       multiplier's schematic fell from 0.23 to 0.0356 at mean plus 3 sigma and is still missed, now led by the Xn
        gain ("DXCCII conveyor", section "Mismatch"), open as multiplier:spec:feedthrough_in1/schematic.
    * - 12
      - X offsets of 11.3 mV and 10.1 mV sigma and a shifter difference of 1.2 mV gave an in2 feedthrough of 0.088
@@ -119,9 +119,9 @@ gap in the tests.
      - The budget names ya - yb beside osA - osB, and the sizing sets the shifter areas from the kit's mismatch.
        The conveyor's design procedure sets the pair areas from its offset target, with long fold sinks and one
        tail a pair of the difference stage.
-     - conveyor_offset, missed at 4.29 mV sigma against 3.70 mV predicted (tests/test_conveyor.py holds the two
+     - conveyor_offset, missed at 3.45 mV sigma against 3.70 mV predicted (tests/test_conveyor.py holds the two
        within 30 %), open as multiplier:spec:conveyor_offset/schematic with its attempts ("DXCCII conveyor",
-       section "Attempts"). feedthrough_in2 on the multiplier's schematic fell from 0.088 to 0.0367 and is still
+       section "Attempts"). feedthrough_in2 on the multiplier's schematic fell from 0.088 to 0.0355 and is still
        missed, open as multiplier:spec:feedthrough_in2/schematic.
    * - 13
      - The pass-through conveyor has fixed sinks and a fixed fold source, so at k = 1 /V four X paths idle at
@@ -138,7 +138,7 @@ gap in the tests.
      - high
      - The midpoint is driven by repeated shifters, as many as carry six times the computed Z bias error of four
        Z outputs with a 1 % systematic part (three for the design file), so that they sink and source it.
-     - multiplier_out_cm, a row of the project's own, met on the schematic at 27.6 mV at mean plus 3 sigma of 40
+     - multiplier_out_cm, a row of the project's own, met on the schematic at 23.6 mV at mean plus 3 sigma of 40
        samples, and a test in tests/test_conveyor.py that injects the computed error into both outputs. The
        start-up row stands open as gimtriode:bench:transient_fft.
    * - 15

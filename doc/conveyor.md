@@ -108,28 +108,28 @@ instead of 0.05 ns, and the ringing came to 2.19 % against 2.21 %. The run took 
 
 ## Sign-off figures
 
-The figures below come from `signoff run signoff/multiplier.toml`, on the schematic, at the locked corners with
-their passives, with the quad of the sizing record as the X load and the supply taken at 1.8 V. Offset and Z gain
-match are over 40 samples at tt.
+The figures below come from `signoff run signoff/multiplier.toml` within .ci/run on a clean clone of commit
+1896c5a, on the schematic, at the locked corners with their passives, with the quad as extracted as the X load and
+the supply taken at 1.8 V. Offset and Z gain match are over 40 samples at tt.
 
 | Corner | Supply (uA) | X gain error (%) | Z gain error (%) | X bandwidth (MHz) | Peak ratio | Ringing (%) | Peaking (dB) | X resistance (Ohm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 195.1 | 4.09 | 0.61 | 36.5 | 1.88 | 2.21 | 2.69 | 3.37 |
-| ss_hot | 196.2 | 6.17 | 0.64 | 31.6 | 2.54 | 2.48 | 1.67 | 3.61 |
-| ff_cold | 193.6 | 4.63 | 0.70 | 44.0 | 1.26 | 2.19 | 3.75 | 2.84 |
-| sf | 195.3 | 8.41 | 0.68 | 38.3 | 1.82 | 1.73 | 2.38 | 2.60 |
-| fs | 194.9 | 2.87 | 0.56 | 34.6 | 1.96 | 2.87 | 2.78 | 4.31 |
+| tt | 198.2 | 4.08 | 0.61 | 36.6 | 1.88 | 2.13 | 2.81 | 3.37 |
+| ss_hot | 199.3 | 6.16 | 0.64 | 31.6 | 2.54 | 2.39 | 1.77 | 3.61 |
+| ff_cold | 196.7 | 4.62 | 0.70 | 44.0 | 1.26 | 2.81 | 3.91 | 2.84 |
+| sf | 198.4 | 8.40 | 0.68 | 38.2 | 1.82 | 2.04 | 2.55 | 2.60 |
+| fs | 198.0 | 2.87 | 0.56 | 34.7 | 1.96 | 2.70 | 2.90 | 4.31 |
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| conveyor_supply | at most 220 uA | 193.6 uA to 196.2 uA | met |
-| conveyor_xgain | at most 1 % | 2.87 % to 8.41 % | missed |
+| conveyor_supply | at most 220 uA | 196.7 uA to 199.3 uA | met |
+| conveyor_xgain | at most 1 % | 2.87 % to 8.40 % | missed |
 | conveyor_zgain | at most 1 %, against -1 | 0.56 % to 0.70 % | met |
 | conveyor_xbw | at least 80 MHz | 31.6 MHz at ss_hot | missed |
 | conveyor_peak | at least 1.25 | 1.26 at ff_cold | met |
-| conveyor_offset | sigma at most 1.1 mV | 4.29 mV | missed |
-| conveyor_zmatch | sigma at most 0.2 % | 0.0014 % | met |
-| conveyor_settle | at most 1 % | 1.73 % to 2.87 % | missed |
+| conveyor_offset | sigma at most 1.1 mV | 3.45 mV | missed |
+| conveyor_zmatch | sigma at most 0.2 % | 0.0016 % | met |
+| conveyor_settle | at most 1 % | 2.04 % to 2.81 % | missed |
 
 conveyor_zmatch is a row of the project's own (finding 11 of the document "Review table"). Its figure is the mean
 of the two Z gains at Y = VCM, at 1 kHz and from a current between the X terminals, away from -1, and its sigma is the de line
@@ -138,19 +138,19 @@ ss_hot is -0.9993 for Zp and -0.9936 for Zn (tests/test_conveyor.py).
 
 ## Mismatch
 
-The X offset over the 40 samples has a sigma of 4.29 mV against 3.70 mV predicted, 16 % over the prediction. The
+The X offset over the 40 samples has a sigma of 3.45 mV against 3.70 mV predicted, 7 % under the prediction. The
 prediction sums the threshold mismatch of the pairs, the fold sinks and the PMOS mirrors, each referred to the
 input by its gm over the pair's. At the sizes of the record, the mirrors of L = 2 um and the fold sinks carry about
 70 % of the variance, so a larger pair area lowers the offset little (section "Attempts").
 
-The Z gain match is 0.0014 % sigma, so the de line of the in1 feedthrough budget comes to almost nothing. On the
-multiplier's schematic (40 samples at tt, `signoff run`), feedthrough_in1 is 0.0396 and feedthrough_in2 is 0.0367
+The Z gain match is 0.0016 % sigma, so the de line of the in1 feedthrough budget comes to almost nothing. On the
+multiplier's schematic (40 samples at tt, `signoff run`), feedthrough_in1 is 0.0356 and feedthrough_in2 is 0.0355
 at mean plus 3 sigma, against 0.01778. The class-A conveyor gave 0.23 and 0.088. The in1 feedthrough now comes
 from the Xn gain, which follows the ratio of the two tails of the difference stage and the gm of its pairs, and
 from dG/G of M1 and M1'. The in2 feedthrough follows the X offset, and an X offset of about 2 mV sigma a conveyor
-would bring it to the limit. The output common mode stays within 27.6 mV of VCM at mean plus 3 sigma (row
+would bring it to the limit. The output common mode stays within 23.6 mV of VCM at mean plus 3 sigma (row
 multiplier_out_cm), with the load midpoint driven by three shifters, and the differential output offset has a
-sigma of 1.86 mV, 6.9 % of the full-scale product.
+sigma of 1.97 mV, 7.3 % of the full-scale product.
 
 ## Attempts
 
@@ -166,7 +166,7 @@ was run over 40 samples.
 | 3 | 30.5/4 and 18.1/4, mirror at 2.5 uA | crossover at 1.25 x 80 MHz | 3.12 | 107 to 118 | 19.9 to 43.4 | 796 to 850, oscillating |
 | 4 | 30.5/4 and 18.1/4, mirror at 5 uA | crossover at 1.25 x 80 MHz | 3.76 | 57.6 to 115 | 23.2 to 30.6 | 235 to 657, oscillating |
 | 5 | 32.6/1 and 18.1/4 | crossover at an eighth of the X pole | 3.69 | 36.4 to 40.6 | 1.7 to 2.5 | 0.90 to 2.45 |
-| as built | 32.6/1 and 18.1/4, tails without cascode | as attempt 5 | 3.70, 4.29 measured | 31.6 to 44.0 | 1.7 to 3.7 | 1.73 to 2.87 |
+| as built | 32.6/1 and 18.1/4, tails without cascode | as attempt 5 | 3.70, 3.45 measured | 31.6 to 44.0 | 1.8 to 3.9 | 2.04 to 2.81 |
 
 AC runs at tt on attempt 5 gave a peak of 10 dB on the Xn follower with the crossover at a quarter of the X pole,
 4 dB at a sixth and 2 dB at an eighth. An added 0.2 pF on the fold node of the difference stage raised the peak
