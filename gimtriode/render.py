@@ -1,10 +1,11 @@
+import math
 from pathlib import Path
 
 import jinja2
 
 from . import kit
 from .design import DesignError
-from .sizing import HALVES, shown
+from .sizing import HALVES, SPARE, shown
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -53,6 +54,34 @@ def mismatch_values(design, record, drive=0.3):
             "full_scale_mv": number(levels["k_per_volt"] * drive ** 2 * 1e3)}
 
 
+# benches of the multiplier, each rendered from <name>.sp.j2 into benches/<name>.sp
+MULTIPLIER_BENCHES = ("dc", "noise", "ac", "tune", "doubler", "fft", "step")
+
+# the dc bench's grid: in1,d in fine steps within each coarser step of in2,d, both over +/- the drive
+STEP_IN1 = 0.05
+STEP_IN2 = 0.1
+
+
+def conductance_sum(instance, fingers, model):
+    return " + ".join(f"@m.xdut.{instance}{finger}.m{model}[gds]" for finger in range(fingers))
+
+
+def multiplier_values(design, record, drive=0.3):
+    """Levels of the multiplier's benches from the sizing record; the lowest VC2 of the tuning bench is the one at
+    which condition (12) keeps only the sizing's spare at the worst locked corner, since M2 cuts off at the
+    full-scale output below it."""
+    values = mismatch_values(design, record, drive)
+    levels, load = record.levels, record.devices["load"]
+    lowest = levels["vc2"] - min(record.margins[corner.name]["condition_12"] for corner in kit.CORNERS) + SPARE
+    lowest = math.ceil(lowest * 100 - 1e-9) / 100
+    values.update(k_target=number(levels["k_per_volt"]), m1_model=record.devices["m1"].model,
+                  load_halves_a=conductance_sum("xload.xm2a", load.fingers, load.model),
+                  load_halves_b=conductance_sum("xload.xm2b", load.fingers, load.model),
+                  step_in1=number(STEP_IN1), step_in2=number(STEP_IN2),
+                  vc2_levels=[number(lowest + (levels["vdd"] - lowest) * index / 4) for index in range(5)])
+    return values
+
+
 def dxccii_values(design, record):
     levels = record.levels
     return {"record": shown(design.record_path), "sizes": {role: part(device) for role, device in
@@ -90,4 +119,6 @@ def netlists(design, record, build="build"):
                 write("conveyor_offset.sp.j2", bench, build / "benches" / "conveyor_offset.sp"),
                 write("conveyor_supply.sp.j2", bench, build / "benches" / "conveyor_supply.sp")]
     written.append(write("mismatch.sp.j2", mismatch_values(design, record), build / "benches" / "mismatch.sp"))
+    values = multiplier_values(design, record)
+    written += [write(f"{name}.sp.j2", values, build / "benches" / f"{name}.sp") for name in MULTIPLIER_BENCHES]
     return written

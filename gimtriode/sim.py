@@ -4,12 +4,12 @@ from pathlib import Path
 import numpy
 
 from . import kit, render, spice
-from .sizing import SWING, shown
+from .sizing import SWING
 
 # in1,d is swept within each step of in2,d, both over the full scale of 2 x SWING
 FULL = 2 * SWING
-STEP_IN1 = 0.05
-STEP_IN2 = 0.1
+STEP_IN1 = render.STEP_IN1
+STEP_IN2 = render.STEP_IN2
 
 
 class SimError(spice.SpiceError):
@@ -27,6 +27,8 @@ class Result:
     vcm: float
     g1_us: float
     r_m2_ohm: float
+    bench_k: float
+    bench_error_pct: float
     logs: tuple
 
 
@@ -48,22 +50,10 @@ def grid(step):
     return numpy.round(numpy.linspace(-FULL, FULL, count), 9)
 
 
-def conductance_sum(instance, fingers, model):
-    return " + ".join(f"@m.xdut.{instance}{finger}.m{model}[gds]" for finger in range(fingers))
-
-
-def decks(design, record, corner, cells):
-    levels, load = record.levels, record.devices["load"]
-    values = {"record": shown(design.record_path), "vref": render.number(levels["vref"]),
-              "vc1": render.number(levels["vc1"]), "vc2": render.number(levels["vc2"]),
-              "ibias": f"{render.number(levels['ibias_ua'])}u", "cout": f"{render.number(levels['cout_pf'])}p",
-              "m1_model": record.devices["m1"].model,
-              "load_halves_a": conductance_sum("xload.xm2a", load.fingers, load.model),
-              "load_halves_b": conductance_sum("xload.xm2b", load.fingers, load.model),
-              "low": render.number(-FULL), "high": render.number(FULL), "step1": render.number(STEP_IN1),
-              "step2": render.number(STEP_IN2), "points": len(grid(STEP_IN1)) * len(grid(STEP_IN2))}
-    environment = render.environment()
-    return {name: spice.deck(environment.get_template(f"sim_{name}.sp.j2").render(**values), cells, corner.vdd)
+def decks(build, corner):
+    """The dc and noise benches that gimtriode netlist rendered into build/benches, fed from the corner's supply."""
+    cells = Path(build) / "cells"
+    return {name: spice.deck((Path(build) / "benches" / f"{name}.sp").read_text(), cells, corner.vdd)
             for name in ("dc", "noise")}
 
 
@@ -101,11 +91,10 @@ def dc_figures(figures, where):
 
 def run(design, record, chosen, build="build", workers=None):
     build = Path(build)
-    cells = build / "cells"
     render.netlists(design, record, build)
     jobs = []
     for corner in chosen:
-        for name, text in decks(design, record, corner, cells).items():
+        for name, text in decks(build, corner).items():
             vectors = ("dc.txt",) if name == "dc" else ()
             jobs.append(spice.Run(text, f"{name}_{corner.name}", corner.process, corner.temp, vectors))
     done = {(job.name): figures for job, figures in spice.pool(jobs, build / "sim", workers)}
@@ -113,14 +102,14 @@ def run(design, record, chosen, build="build", workers=None):
     for corner in chosen:
         dc, noisy = done[f"dc_{corner.name}"], done[f"noise_{corner.name}"]
         where = f"dc deck at {corner.name} (log {dc.log})"
-        for name in ("supply_ua", "vcm_v", "g1_us", "r_m2_ohm"):
+        for name in ("supply_ua", "vcm_v", "g1_us", "r_m2_ohm", "k_per_volt", "error_pct"):
             if name not in dc:
                 raise SimError(f"{where}: the deck printed no {name}")
         if "onoise_1mhz_nv" not in noisy:
             raise SimError(f"noise deck at {corner.name} (log {noisy.log}): the deck printed no onoise_1mhz_nv")
         k, error, peak = dc_figures(dc, where)
         results.append(Result(corner, k, error, dc["supply_ua"], peak, noisy["onoise_1mhz_nv"], dc["vcm_v"],
-                              dc["g1_us"], dc["r_m2_ohm"], (dc.log, noisy.log)))
+                              dc["g1_us"], dc["r_m2_ohm"], dc["k_per_volt"], dc["error_pct"], (dc.log, noisy.log)))
     return results
 
 

@@ -33,17 +33,26 @@ def compared(tmp_path_factory):
     design = design_file.load(ROOT / "designs" / "multiplier.toml")
     record = sizing.size(design, TABLES)
     result, = sim.run(design, record, sim.corners(["tt"]), tmp_path_factory.mktemp("prediction"), workers=2)
+    print(f"dc bench k {result.bench_k:.5f} /V, DC error {result.bench_error_pct:.4f} %; numpy fit of its sweep "
+          f"k {result.k:.5f} /V, DC error {result.error_pct:.4f} %")
     predicted = record.predictions["tt"]
     pairs = {field: (predicted[NAMES[field]], getattr(result, field)) for field in TOLERANCES}
     for field, (value, simulated) in pairs.items():
         print(verdict(field, value, simulated))
-    return pairs
+    return pairs, result
 
 
 @pytest.mark.parametrize("field", list(TOLERANCES))
 def test_prediction_at_tt_against_ngspice(compared, field):
-    predicted, simulated = compared[field]
+    predicted, simulated = compared[0][field]
     assert within(predicted, simulated, TOLERANCES[field]), verdict(field, predicted, simulated)
+
+
+@pytest.mark.parametrize("bench, fitted", [("bench_k", "k"), ("bench_error_pct", "error_pct")])
+def test_dc_bench_fit_against_numpy_of_its_own_sweep(compared, bench, fitted):
+    _, result = compared
+    assert getattr(result, bench) == pytest.approx(getattr(result, fitted), rel=0.005), \
+        f"the dc bench prints {getattr(result, bench):.5g}, numpy fits {getattr(result, fitted):.5g} to the same sweep"
 
 
 def test_record_committed_holds_the_sizes_predicted(compared):

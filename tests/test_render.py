@@ -12,7 +12,8 @@ RECORD = ROOT / "designs" / "multiplier.sizes.toml"
 
 NAMES = ["cells/triode_quad.spice", "cells/triode_load.spice", "cells/level_shifter.spice", "cells/multiplier.spice",
          "cells/dxccii.spice", "benches/quad.sp", "benches/conveyor.sp", "benches/conveyor_offset.sp",
-         "benches/conveyor_supply.sp", "benches/mismatch.sp"]
+         "benches/conveyor_supply.sp", "benches/mismatch.sp", "benches/dc.sp", "benches/noise.sp", "benches/ac.sp",
+         "benches/tune.sp", "benches/doubler.sp", "benches/fft.sp", "benches/step.sp"]
 TABLES = ROOT / "build" / "gmid"
 
 

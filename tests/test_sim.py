@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from gimtriode import design as design_file
-from gimtriode import kit, sim, sizing, spice
+from gimtriode import kit, render, sim, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -103,12 +103,12 @@ def test_unknown_corner_names_the_locked_ones():
 def test_decks_carry_the_corner_supply_and_the_cells(tmp_path):
     design = design_file.load(ROOT / "designs" / "multiplier.toml")
     record = sizing.read(design.record_path)
-    cells = ROOT / "cells"
-    decks = sim.decks(design, record, kit.CORNERS[1], cells)
+    render.netlists(design, record, tmp_path)
+    decks = sim.decks(tmp_path, kit.CORNERS[1])
     for text in decks.values():
         assert text.splitlines()[0].endswith("designs/multiplier.sizes.toml")
         assert ".param vdd=1.71\n" in text
-        assert f".include {cells.resolve() / 'multiplier.spice'}" in text
+        assert f".include {(tmp_path / 'cells').resolve() / 'multiplier.spice'}" in text
         assert ".lib" not in text
     assert "dc vd1 -0.3 0.3 0.05 vd2 -0.3 0.3 0.1" in decks["dc"]
-    assert "noise v(outp, outn) vd1 lin 1 1meg 1meg" in decks["noise"]
+    assert "noise v(outp, outn) vd1 dec 20 10k 20meg" in decks["noise"]
