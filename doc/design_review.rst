@@ -100,9 +100,10 @@ gap in the tests.
      - high
      - The load midpoint vo is driven by a fourth matched shifter from vref. The benches built so far find their
        operating point without nodesets.
-     - The mismatch bench (benches/mismatch.sp) finds its operating point without nodesets in 40 samples. The
-       start-up row (supply ramp, outputs and vcm reach the operating point) and the step bench come with the
-       multiplier benches and stand open as gimtriode:bench:transient_fft.
+     - multiplier_startup, a row of the project's own: after a supply ramp, vcm, vo and both outputs reach the
+       operating point of .op within 0.016 mV at every locked corner on the schematic ("Fully balanced
+       multiplier", section "Sign-off figures"). Every multiplier bench and the mismatch bench over 40 samples
+       find their operating point without nodesets.
    * - 11
      - Z stages that repeat the X stages by gate voltage differ in current by 1.7 % to 2 % sigma. Over 40
        samples at tt the in1 feedthrough came to 0.23 at mean plus 3 sigma, 13 times the limit.
@@ -139,8 +140,8 @@ gap in the tests.
      - The midpoint is driven by repeated shifters, as many as carry six times the computed Z bias error of four
        Z outputs with a 1 % systematic part (three for the design file), so that they sink and source it.
      - multiplier_out_cm, a row of the project's own, met on the schematic at 23.6 mV at mean plus 3 sigma of 40
-       samples, and a test in tests/test_conveyor.py that injects the computed error into both outputs. The
-       start-up row stands open as gimtriode:bench:transient_fft.
+       samples, and a test in tests/test_conveyor.py that injects the computed error into both outputs.
+       multiplier_startup is met at every locked corner (row 10).
    * - 15
      - At Y = X = 0.5 V an nfet_01v8 output device of 20/0.5 needs 1.41 V of gate at ss, -40 C, while the PMOS
        tail node sits above the 1.71 V supply of the cold crossing.
@@ -175,8 +176,9 @@ gap in the tests.
      - high
      - The conveyor and the multiplier each get a step bench at every corner that fails on sustained ringing.
      - conveyor_settle, missed at 1.7 % to 2.9 % by the pass-through conveyor ("DXCCII conveyor", section
-       "Attempts"), open as multiplier:spec:conveyor_settle/schematic; it caught the oscillating attempts. The
-       multiplier's step bench stands open as gimtriode:bench:transient_fft.
+       "Attempts"), open as multiplier:spec:conveyor_settle/schematic; it caught the oscillating attempts.
+       multiplier_settle on the multiplier's step bench is missed at 18.7 % to 39.1 %, open as
+       multiplier:spec:multiplier_settle/schematic.
    * - The crossing run cannot show the headroom failure
      - The shortest bench of the multiplier is .noise at zero input, where Y sits at VCM, but the input range
        closes at the top of the swing (VCM + 0.15 V = 0.50 V). A pfet_01v8 of 10/1 at 10 uA with its gate there
@@ -184,9 +186,10 @@ gap in the tests.
        (``python3 studies/second_review.py``).
      - medium
      - The crossing runs use the dc bench over its full input grid, with fs and sf at -40 C and 1.71 V added.
-     - Open as gimtriode:study:crossings. ``gimtriode size`` prints the input range at these crossings ("Sizing",
-       section "Margins"), and the conveyor's own range is in "DXCCII conveyor", section "Where the input range
-       closes".
+     - The dc bench was run over its full grid at the crossings ("Fully balanced multiplier", section
+       "Crossings"). The DC error came to 26.2 % at ss and 146 % at sf, both at -40 C and 1.71 V, and the
+       crossings stand open as gimtriode:study:crossings. ``gimtriode size`` prints the input range at these
+       crossings ("Sizing", section "Margins").
    * - The X stage cannot be repeated to Z as planned
      - A source follower repeated by its gate voltage puts its source on Z, so Izp no longer follows Ixp, and a
        complementary follower cannot be biased at X near 0.35 V.

@@ -110,5 +110,7 @@ def test_stand_in_without_the_load_midpoint_fails(benches):
 def test_step_ramp_ends_at_the_supply(benches):
     _, texts = benches
     supply = re.search(r"^vsup vdd 0 (.*)$", texts["step"], re.M)[1]
-    assert supply.startswith("dc {vdd} pwl(0 0 ")
+    assert supply.startswith("dc {vdd} pwl(0 {vdd * held} ")
     assert supply.endswith(" {vdd})")
+    assert ".param held=0 later=20u" in texts["step"]
+    assert "alterparam held = 1" in texts["step"]
