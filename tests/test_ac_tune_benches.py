@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from pathlib import Path
 
@@ -147,12 +146,8 @@ def test_cell_file_without_the_multiplier_fails(built, bench, stand_in):
 @pytest.mark.parametrize("bench, stand_in, output, says", [
     ("ac", AC_STAND_IN, "gain_in1 = 0.09\\nbw_in1_mhz = 2.1e+01e\\n", "bw_in1_mhz is not a number"),
     ("tune", TUNE_STAND_IN, "\\001\\027%%garbled\\nk_ratio 3\\n", "printed no 'name = value' line")])
-def test_garbled_ngspice_output_fails(built, tmp_path, monkeypatch, bench, stand_in, output, says):
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text(f"#!/bin/sh\nprintf '{output}'\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+def test_garbled_ngspice_output_fails(built, fake_ngspice, bench, stand_in, output, says):
+    fake_ngspice(output)
     with pytest.raises(spice.SpiceError, match=says):
         measure(built, bench, stand_in, f"garbled_{bench}")
 

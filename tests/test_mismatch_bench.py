@@ -1,5 +1,4 @@
 import dataclasses
-import os
 import re
 from pathlib import Path
 
@@ -127,11 +126,7 @@ def test_cell_file_without_the_multiplier_fails(parts):
 @pytest.mark.parametrize("output, says", [
     ("offset_mv = 1.0\\nfeed_in1 = 0.01.2\\n", "feed_in1 is not a number"),
     ("\\001\\027%%garbled\\nfeed_in1 0.01\\n", "printed no 'name = value' line")])
-def test_garbled_ngspice_output_fails(parts, tmp_path, monkeypatch, output, says):
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text(f"#!/bin/sh\nprintf '{output}'\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+def test_garbled_ngspice_output_fails(parts, fake_ngspice, output, says):
+    fake_ngspice(output)
     with pytest.raises(spice.SpiceError, match=says):
         measure(parts, f"garbled_{len(output)}")
