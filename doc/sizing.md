@@ -107,9 +107,10 @@ thermal and flicker, is read from the gm/ID tables at its current.
 
 ## Agreement with ngspice
 
-`gimtriode sim designs/multiplier.toml --corner tt,ff,ss,sf,fs` renders the multiplier, runs a dc deck (in1,d from
--0.3 V to 0.3 V in 50 mV steps within each 0.1 V step of in2,d, supply and the triode devices' conductances by
-.op) and a noise deck at 1 MHz at each corner, and prints each figure beside the record's prediction. It judges
+`gimtriode sim designs/multiplier.toml --corner tt,ff,ss,sf,fs` renders the multiplier, runs the dc and noise
+testbenches that the sign-off runs (benches/dc.sp and benches/noise.sp, document "Fully balanced multiplier") at
+each corner, fits k and the DC error with numpy to the sweep that the dc testbench wrote, and prints each figure
+beside the record's prediction. It judges
 nothing against the specification. The table below is that run at the sizes of the record. Each cell is ngspice
 over the prediction, with the miss of the prediction.
 
@@ -125,10 +126,10 @@ over the prediction, with the miss of the prediction.
 The same run gave a DC error of 2.46 % to 5.58 % (3.49 % at tt, 5.58 % at fs), larger than the 2.53 % to 3.28 % of
 the class-A conveyor, because the pass-through conveyor's Xn follower loses gain at the ends of the input range
 ("DXCCII conveyor", section "Where the conveyor falls short"), and supplies of 456.5 uA to 461.5 uA at each
-corner's own supply. The locked rows are measured by the multiplier's benches in the sign-off, not here.
+corner's own supply. The locked rows are judged by the sign-off, not here.
 
-The test tests/test_prediction.py sizes the design afresh, runs the same decks at tt, and holds k and the noise
-within 25 %, G1, R_M2 and the supply within 10 %. The planted fault beta_factor_two doubles beta1 of M1 alone in the
+The test tests/test_prediction.py sizes the design afresh, runs the same testbenches at tt, and holds k and the
+noise within 25 %, G1, R_M2 and the supply within 10 %, and the dc testbench's own fit within 0.5 % of numpy's. The planted fault beta_factor_two doubles beta1 of M1 alone in the
 k prediction, which a common beta error would not show because it cancels in k, and the test fails on it.
 
 ## Known limits of the prediction
