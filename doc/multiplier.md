@@ -147,8 +147,11 @@ stand in signoff/pending under gimtriode:study:crossings.
   conveyor_xgain of the conveyor).
 - Both feedthrough rows miss, set by the conveyors' X offset and Xn gain under mismatch (document "DXCCII
   conveyor", section "Mismatch").
-- The output is still moving 50 ns to 200 ns after a step on in1, by 18.7 % to 39.1 % of the step. The cause is
-  not analysed yet. Each conveyor's own settling row misses at 2.0 % to 2.8 %.
+- The output is still moving 50 ns to 200 ns after a step on in1, by 18.7 % to 39.1 % of the step. A run of the
+  step bench's second transient at tt showed the Xn outputs of both conveyors ringing after the full-scale step,
+  which moves Y by 130 mV: 10 mV and 16 mV peak to peak from 150 ns to 300 ns, most on the conveyor whose Xn sits
+  at the top of its range (0.48 V), while the Xp outputs moved about 3 mV. Each conveyor's own settling row,
+  for a 0.1 V step, misses at 2.0 % to 2.8 %.
 - The block reaches its operating point about 4 us after the supply ramp, set by the 4.5 uA that pulls pb down in
   each conveyor. A larger replica branch with a start-up device settled in 1.5 us in a trial at tt, ss_hot and
   ff_cold, but moved outp by 3 mV at ss_hot and would cost an estimated 27 uA, so it was not adopted.
