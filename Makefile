@@ -27,7 +27,8 @@ $(STAMP): pyproject.toml
 size: setup tables
 	$(GIMTRIODE) size $(DESIGN)
 
-netlist: setup
+# the record is refused unless it matches the specification and the tables that it was sized from
+netlist: setup tables
 	$(GIMTRIODE) netlist $(DESIGN)
 
 layout: setup netlist
@@ -59,7 +60,7 @@ $(TABLES): gimtriode/gmid.py gimtriode/spice.py gimtriode/kit.py
 	$(GIMTRIODE) tables $(if $(WORKERS),--workers $(WORKERS))
 	@touch $@
 
-sim: setup
+sim: setup tables
 	$(GIMTRIODE) sim $(DESIGN) --corner $(CORNERS) $(if $(WORKERS),--workers $(WORKERS))
 
 test: setup
@@ -76,8 +77,8 @@ check: setup
 	@bash scripts/timed.sh "committed files unchanged" $(MAKE) --no-print-directory unchanged
 	@bash scripts/timed.sh "study netlists reproduced" $(MAKE) --no-print-directory studies
 	@bash scripts/timed.sh "guard-ring check" $(MAKE) --no-print-directory guard-ring
-	@bash scripts/timed.sh "unit tests" $(MAKE) --no-print-directory test
 	@bash scripts/timed.sh "signoff run signoff/multiplier.toml" $(MAKE) --no-print-directory signoff
+	@bash scripts/timed.sh "unit tests" $(MAKE) --no-print-directory test
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 

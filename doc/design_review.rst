@@ -1,16 +1,19 @@
 Review table
 ============
 
-Every finding of "Design review of the architecture" and every case of the second review of the plan is entered
-here once. Rows 1 to 15 carry the finding numbers of "Design review of the architecture". The next row came from
-the sign-off's run time on two cores, and the last four rows are the cases of the second review, which came from a
-second reading of the architecture and the specification. Where
-the test is not built yet, the row names the part that will carry it or the open row of signoff/pending that
-stands for it.
+Every finding of "Design review of the architecture", every case of the second review of the plan and every case of
+the third review of the tool is entered here once. Rows 1 to 31 carry the finding numbers of "Design review of the
+architecture": rows 1 to 15 came from the architecture, rows 16 to 26 from simulating the schematic as built and
+from the changed plan, and rows 27 to 31 from the review of the plan for the Xn stage and the signal path. The row
+after row 15 came from the sign-off's run time on two cores, and the four rows after it are the cases of the second
+review, which came from a second reading of the architecture and the specification. The last rows are the cases of
+the third review of the tool, which ran .ci/run on a clean clone on two cores and tried the commands with bad inputs
+and new bias points. Where the test is not built yet, the row names the part that will carry it or the open row of
+signoff/pending that stands for it.
 
 A case is of high severity when it breaks a locked row, the sign-off or a release, of medium severity when it
-breaks a row of the project's own or a budget margin, and of low severity when it is a fault of the documents or a
-gap in the tests.
+breaks a row of the project's own, a budget margin or the time of CI, and of low severity when it is a fault of the
+documents or the messages, or a gap in the tests.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +201,198 @@ gap in the tests.
        conveyor replaces the copy: the X current passes through the output device and the fold into Z (row 11).
      - conveyor_zgain, met at every locked corner, with conveyor_xres and conveyor_xpeak printed ("DXCCII
        conveyor", section "Sign-off figures"). conveyor_xbw is missed (row 3).
+   * - 16
+     - The first-stage mirrors of both followers run in triode at every corner (the Xn mirror has 0.149 V across it
+       against a Vdsat of 0.266 V at tt), because the diode that biases the mirror cascodes is short. Each follower
+       gets a systematic X offset of one sign in both conveyors, +1.82 % of full scale in the DC error at tt.
+     - high
+     - The design procedure checks the operating region of every device that it sizes (50 mV of Vds - Vdsat at
+       every locked corner and both ends of the range), and the cascode diode is lengthened.
+     - Not built yet. The region check and its .op test come with the design procedure's region check. The DC
+       error stands open as multiplier:spec:dc_error/schematic and the offset as
+       multiplier:spec:conveyor_offset/schematic.
+   * - 17
+     - The conveyor's offset budget predicted 3.70 mV against 3.45 mV measured, close in sum but without the mirror
+       cascodes, which hold about a quarter of each feedthrough row in sensitivity runs.
+     - high
+     - The budget covers every device of the signal path, each group with a share, and is compared at one device
+       with a sensitivity run.
+     - Not built yet. The budget test against a sensitivity run comes with the budget. The rows stand open as
+       multiplier:spec:conveyor_offset/schematic, multiplier:spec:feedthrough_in1/schematic and
+       multiplier:spec:feedthrough_in2/schematic.
+   * - 18
+     - At ss, -40 C, 1.71 V the Xn pairs need 1.28 V of Vsg, their tails leave saturation across the range, and the
+       DC error is 26 % (ss) and 146 % (sf).
+     - medium
+     - The plan weighs three routes for the Xn stage with their costs (rows 23 and 24), and the crossings stay a
+       study with their margins printed.
+     - ``gimtriode size`` prints the input range at every crossing ("Sizing", section "Margins"). The crossings
+       table stands open as gimtriode:study:crossings ("Fully balanced multiplier", section "Crossings").
+   * - 19
+     - With behavioural conveyors the DC error is 2.99 % at tt and 3.35 % at fs, and 0.65 % with ideal shifters
+       too, because the shifted common mode of in1p and in1n moves with in1,d squared.
+     - high
+     - The sizing holds the shifters' share of the DC error to 1 % of full scale.
+     - Not built yet. A dc run of the shifter pair comes with the shifters' redesign. The row stands open as
+       multiplier:spec:dc_error/schematic.
+   * - 20
+     - beta1 read from the 4 um table is 3.9 % high and G1 5.1 % high for the 2 um halves of M1, most of the 5 % by
+       which the predicted k runs above ngspice.
+     - medium
+     - Lookups follow the drawn finger width, so that k, G1, R_M2 and the supply are predicted within 2 % at tt.
+     - Not built yet. tests/test_prediction.py holds the present bounds ("Sizing", section "Agreement with
+       ngspice"), and the 2 % bound comes with the lookups at the drawn width.
+   * - 21
+     - The multiplier's own rows (multiplier_settle, multiplier_startup and multiplier_out_cm) could stand open only
+       as 'tool:' rows, which claimed a fault of signoff that is not there. The third review of the tool found the
+       four rows in signoff/pending.
+     - low
+     - The locked list holds multiplier:spec:multiplier_* and integrator:spec:integrator_*, and signoff/pending
+       narrows them to the rows that fail, each with a plain reason and its figure.
+     - ``signoff run signoff/multiplier.toml`` compares signoff/pending with the lock and ends SIGNOFF OPEN with
+       every failed item on the list. signoff/pending holds no 'tool:' row.
+   * - 22
+     - CI sizes the design file before the sign-off, and its record predicts 18.7 MHz of bandwidth at ss_hot where
+       the sign-off measures 21.4 MHz, so a size command that failed on every predicted miss would stop every run of
+       CI.
+     - high
+     - A predicted miss is printed first and written to the record's [miss] table, and the command exits 3 on it
+       only under ``--strict``. A refusal exits 2 always.
+     - tests/test_size_command.py, tests test_predicted_miss_is_printed_first_and_written,
+       test_strict_exits_with_3_on_a_predicted_miss (a supply share of 260 uA exits 3 under ``--strict``, 220 uA
+       exits 0) and test_strict_exit_follows_a_limit_just_past_the_prediction. ``make check`` sizes the design file
+       without ``--strict``.
+   * - 23
+     - An inverting Xn stage (Xn = 2 VCM - Xp through two equal resistors) counts the offsets of the Xp follower
+       and of the inverter twice, and at weight 2 the Xp groups alone reproduce today's feedthrough of in2.
+     - high
+     - The route is weighed with weight 2 on both amplifiers' offset, noise and headroom, beside the other routes.
+     - Not built yet. The route weighing comes with the Xn stage's redesign. The row stands open as
+       multiplier:spec:conveyor_offset/schematic.
+   * - 24
+     - An inverting Xn stage halves the loop's feedback factor and cascades a second loop, which puts bandwidth_in1
+       near 15 MHz to 19 MHz at ss_hot, and its resistor current brings the supply to 503 uA at ss_hot.
+     - high
+     - The procedure models the factor 1/2, the summing-node pole and the cascade, adds v/R to the peak, and drops
+       the route unless bandwidth_in1 and the supply hold in its prediction.
+     - Not built yet. The rows stand open as multiplier:spec:bandwidth_in1 and multiplier:spec:supply_current.
+   * - 25
+     - A resistor made of a triode MOSFET spans VCM to VCM + v in one half and VCM - v to VCM in the other, so its
+       quadratic terms do not cancel, and a hand estimate puts the even error near a quarter of full scale.
+     - high
+     - A resistor of the Xn stage is sky130_fd_pr__res_high_po, about 80 um2 for 0.23 % sigma.
+     - Not built yet. The row stands open as multiplier:spec:dc_error/schematic.
+   * - 26
+     - The PMOS bodies of the pairs, the fold gates and the replica gate are on inner nets, so one n-well under vdd
+       fails LVS, and moving the bodies to vdd gives the Xp pair about 0.4 V of Vsb.
+     - high
+     - Each such body net has an n-well and a tap of its own.
+     - Not built yet. signoff's LVS of dxccii comes with its layout, open as gimtriode:cell:dxccii.
+   * - 27
+     - The prediction of bandwidth_in1 at ss_hot reads 18.7 MHz where ngspice gives 21.4 MHz (row 22), so a weighing
+       that drops every route predicted under 20 MHz drops today's design.
+     - high
+     - A route is dropped on its prediction only when it misses by more than the prediction's measured error at that
+       corner, which is printed, and the routes that remain are decided by an ac run at ss_hot.
+     - Not built yet. The route-weighing test comes with the route weighing, and the ac bench holds bandwidth_in1.
+   * - 28
+     - Wider Xn pairs and the signal-path areas each cost bandwidth_in1 (24.3 MHz, 22.0 MHz and 16.5 MHz for pairs
+       four, eight and sixteen times wider, and 22.7 MHz with 4.6 dB to 9.6 dB of X peaking for the area set), each
+       measured alone, so the change that lands second inherits the other's loss.
+     - high
+     - One bandwidth budget at ss_hot (output pole, X loop, each change's cost) is printed by the procedure, and the
+       Xn route keeps bandwidth_in1 at or above 21.7 MHz.
+     - Not built yet. The record's [budget] table holds the bandwidth at ss_hot as one line today ("Sizing", section
+       "The sizing record"). The rows stand open as multiplier:spec:bandwidth_in1 and
+       multiplier:spec:multiplier_settle/schematic.
+   * - 29
+     - The area set gave feedthroughs of 0.0169 and 0.0167 against 0.01778, and sets of 40 samples scatter by about
+       14 %, so a fresh draw would likely read near 0.019.
+     - high
+     - The signal path is sized to the budget's bound of 80 % of each row (0.0142), a best figure short of it is
+       recorded as an attempt, and a fresh-seed score is printed in the documents.
+     - Not built yet. The record's [budget] table holds both feedthroughs against the 0.01422 bound. The rows stand
+       open as multiplier:spec:feedthrough_in1/schematic and multiplier:spec:feedthrough_in2/schematic.
+   * - 30
+     - The in1 feedthrough formula holds only dG/G of M1 and M1' and the Z gain mismatch, about 7 % of the measured
+       in1 variance, and leaves out the X common-mode offset of each conveyor, which adds (cA - cB) / 0.3 V.
+     - high
+     - The term and its budget line are in the architecture ("Budgets"), and the procedure's budget prints the X
+       common-mode offset of each conveyor beside the differential one.
+     - Not built yet. The sensitivity check of the budget against the 40 samples comes with the budget (row 17).
+   * - 31
+     - The crossings table is run after the Xn stage is redesigned, and the signal-path sizing then changes every
+       area and the loop's compensation while checking only the locked corners.
+     - medium
+     - The signal-path sizing runs the crossings table again with peaking, settling and region margins.
+     - Not built yet. The crossings stand open as gimtriode:study:crossings.
+   * - A stale sizing record is used
+     - After ``gimtriode size``, k in the specification was changed from 0.28 to 0.20, and ``gimtriode netlist``
+       wrote benches at 0.28 with exit 0.
+     - high
+     - The record carries a digest of its specification's content and of the tables that it read, and netlist,
+       layout and sim refuse a record that no longer matches, naming ``gimtriode size``.
+     - tests/test_bad_inputs.py, tests test_stale_record_is_refused (k 0.20 and 0.3000001, each of netlist, layout
+       and sim, with the earlier views unchanged), test_record_of_the_same_content_is_current and
+       test_record_without_a_matching_table_digest_is_refused.
+   * - A block that the tool does not build
+     - ``block = "mixer"`` sized a multiplier with exit 0.
+     - low
+     - A block other than the multiplier is refused with the list of the blocks that the tool builds.
+     - tests/test_design.py, test_bad_specification_stops (the cases mixer and a block of 130).
+   * - A predicted miss exits 0
+     - A conveyor share of 260 uA gave a predicted supply of 557.5 uA against the 500 uA row with exit 0 and only a
+       negative margin in a table.
+     - medium
+     - The record is written, the misses are printed first as row, limit and predicted figure, and ``--strict``
+       exits 3 on them (row 22).
+     - tests/test_size_command.py, test_predicted_miss_is_printed_first_and_written and the tests of row 22.
+       tests/test_sizing.py holds a miss just past each row and the worst corner in both orders.
+   * - Ctrl-C during tables and sim
+     - SIGINT gave KeyboardInterrupt tracebacks, and a rerun of ``gimtriode tables`` started again at 1/45.
+     - low
+     - A stop prints one line and exits 130, the ngspice runs under way are killed and their run folders removed,
+       no waiting run is started, and a rerun keeps every table whose inputs have not changed.
+     - tests/test_stop.py (tables, sim's pool and a single run, each stopped with a stalled ngspice, and a rerun
+       that keeps a table and builds again one whose digest does not match), and tests/test_gmid.py for the table
+       written whole or not at all.
+   * - Unclear messages
+     - An empty specification, k = 1e-30, cout = 1e300, ibias = 10, a read-only build folder for layout, a garbled
+       deck for ``python3 -m gimtriode.spice`` and ``--temp inf`` gave messages that named no key, no range or the
+       wrong folder, or were passed on to ngspice.
+     - low
+     - Each message names the key, the value and the accepted range, the folder that cannot be written, or
+       ngspice's own first error line, and a temperature that is not a finite number is refused.
+     - tests/test_design.py (test_empty_specification_names_every_missing_key and the vdd and cout cases just past
+       both ends), tests/test_size_command.py (test_refusal_names_the_key_and_the_way_out), tests/test_bad_inputs.py
+       (test_layout_into_a_read_only_build_folder_names_it) and tests/test_spice.py (the first error line and the
+       temperature).
+   * - A refusal without the way out
+     - The refusal of a k above what the supply share allows named no highest k, and "no table length of
+       nfet_01v8_lvt gives beta1 = 48.8 uA/V2 with 50 um2" (k = 0.25 at 6 kOhm) said neither which target to move
+       nor which way.
+     - low
+     - The first refusal names the M1 peak, the peak that the share allows and the highest k; the second names the
+       least k and the greatest load that M1 can reach. "Sizing" (section "Refusals") lists every refusal.
+     - tests/test_size_command.py, test_refusal_names_the_key_and_the_way_out.
+   * - Designs side by side
+     - ``gimtriode netlist``, ``layout`` and ``sim`` on a second design overwrote the views of designs/multiplier.toml
+       in build/ and printed nothing that named the design.
+     - medium
+     - The views of designs/multiplier.toml stay in build/, every other design's go to build/designs/NAME/, and
+       every command prints the design and its folder.
+     - tests/test_bad_inputs.py, test_second_design_keeps_the_views_of_the_first and
+       test_explicit_build_folder_is_kept.
+   * - The dc bench's k error named the wrong target
+     - "Fully balanced multiplier" said that k_error_pct is against 0.3 /V, where the bench takes the record's own
+       k target.
+     - low
+     - The document names the record's target.
+     - Read against the template of the dc bench, which writes the record's k target (0.3 /V for the design
+       file, as benches/dc.sp holds).
+   * - The unit tests' share of CI
+     - The unit tests took 613 s of a CI run of 2000 s on two cores, before the extracted benches of the multiplier.
+     - medium
+     - A unit test simulates only what no sign-off bench simulates, shares one operating point among its checks, or
+       compares with the figure of the sign-off run.
+     - .ci/run on a clean clone on two cores (UNIT_TEST_TIME).

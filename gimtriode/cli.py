@@ -1,36 +1,71 @@
 import argparse
+import math
 import sys
+from pathlib import Path
 
 from . import design as design_file
 from . import gmid, kit, render, sim, sizing, spice
 
 
+# exit codes besides 0: a refusal or a usage error, a predicted miss under size --strict, and a stop by SIGINT
+REFUSED = 2
+MISSED = 3
+STOPPED = 130
+
+# the design that the sign-off reads keeps build/; every other design has a build folder named after it
+DEFAULT_DESIGN = Path("designs/multiplier.toml")
+BUILD = Path("build")
+
+
+def build_folder(args):
+    if args.build is not None:
+        return Path(args.build)
+    design = Path(args.design)
+    if design.resolve() == DEFAULT_DESIGN.resolve():
+        return BUILD
+    return BUILD / "designs" / design.stem
+
+
 def size(args):
     design = design_file.load(args.design)
-    record = sizing.size(design, args.tables)
+    try:
+        record = sizing.size(design, args.tables)
+    except design_file.DesignError as error:
+        raise type(error)(f"{args.design}: {error}") from None
+    print(f"design {args.design}")
     print(sizing.report(record))
     print(f"wrote {sizing.write(record, design.record_path)}")
+    if record.misses and args.strict:
+        print(f"gimtriode: the prediction misses {', '.join(record.misses)}, and --strict is given", file=sys.stderr)
+        return MISSED
+    return 0
 
 
-def sized(path):
-    design = design_file.load(path)
-    return design, sizing.read(design.record_path)
+def sized(args):
+    """The design and its sizing record, refused unless the record matches the specification and the tables."""
+    design = design_file.load(args.design)
+    kit.find(design.kit)
+    record = sizing.read(design.record_path)
+    sizing.current(design, record, args.tables)
+    folder = build_folder(args)
+    print(f"design {args.design}, views in {folder}")
+    return design, record, folder
 
 
 def netlist(args):
-    for path in render.netlists(*sized(args.design), args.build):
+    for path in render.netlists(*sized(args)):
         print(f"wrote {path}")
 
 
 def layout(args):
     from .layout import magic
-    for path in magic.build(*sized(args.design), args.build):
+    for path in magic.build(*sized(args)):
         print(f"wrote {path}")
 
 
 def simulate(args):
-    design, record = sized(args.design)
-    results = sim.run(design, record, sim.corners(args.corner), args.build, args.workers)
+    design, record, folder = sized(args)
+    results = sim.run(design, record, sim.corners(args.corner), folder, args.workers)
     print(sim.table(results, record))
 
 
@@ -56,9 +91,12 @@ def listed(convert, what=None):
         values = []
         for item in items:
             try:
-                values.append(convert(item))
+                value = convert(item)
             except ValueError:
                 raise argparse.ArgumentTypeError(f"{what} {item!r} is not a number") from None
+            if isinstance(value, float) and not math.isfinite(value):
+                raise argparse.ArgumentTypeError(f"{what} {item!r} is not a finite number") from None
+            values.append(value)
         return tuple(dict.fromkeys(values))
     return split
 
@@ -69,15 +107,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="gimtriode")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("size", help="size the design from its specification and the gm/ID tables")
-    command.add_argument("design", nargs="?", default="designs/multiplier.toml")
+    command.add_argument("design", nargs="?", default=str(DEFAULT_DESIGN))
     command.add_argument("--tables", default=str(gmid.FOLDER))
+    command.add_argument("--strict", action="store_true", help="exit with 3 when the prediction misses a locked row")
     command.set_defaults(action=size)
-    for name, action, text in (("netlist", netlist, "render cells and benches into build/"),
+    for name, action, text in (("netlist", netlist, "render cells and benches into the design's build folder"),
                                ("layout", layout, "write Magic Tcl and build the .mag and GDS views"),
                                ("sim", simulate, "run the dc and noise decks of the multiplier at the corners")):
         command = commands.add_parser(name, help=text)
-        command.add_argument("design", nargs="?", default="designs/multiplier.toml")
-        command.add_argument("--build", default="build")
+        command.add_argument("design", nargs="?", default=str(DEFAULT_DESIGN))
+        command.add_argument("--build", help="default: build/ for designs/multiplier.toml, else build/designs/<name>")
+        command.add_argument("--tables", default=str(gmid.FOLDER), help="the gm/ID tables that the record was sized from")
         if name == "sim":
             command.add_argument("--corner", type=listed(str), default=("tt",))
             command.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core found)")
@@ -96,13 +136,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.action(args) or 0
+    except KeyboardInterrupt:
+        print(f"gimtriode: {args.command} stopped", file=sys.stderr)
+        return STOPPED
     except (design_file.DesignError, kit.KitError, MagicError, gmid.GmidError, spice.SpiceError) as error:
         print(f"gimtriode: {error}", file=sys.stderr)
-        return 2
+        return REFUSED
     except OSError as error:
         where = error.filename if error.filename is not None else args.command
         print(f"gimtriode: {where}: {error.strerror or error}", file=sys.stderr)
-        return 2
+        return REFUSED
 
 
 if __name__ == "__main__":

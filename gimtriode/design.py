@@ -1,4 +1,6 @@
 import dataclasses
+import hashlib
+import json
 import math
 import tomllib
 from pathlib import Path
@@ -37,11 +39,15 @@ class Design:
     target: Target
     triode: str
     conveyor: Conveyor
+    digest: str = ""
 
     @property
     def record_path(self):
         return self.path.with_name(f"{self.path.stem}.sizes.toml")
 
+
+# the blocks that the tool sizes, renders and draws
+BLOCKS = ("multiplier",)
 
 KEYS = {
     "": {"block", "kit", "target", "triode", "conveyor"},
@@ -90,9 +96,16 @@ def load(path):
     unknown = sorted(set(data) - KEYS[""])
     if unknown:
         raise DesignError(f"{where}: unknown key {', '.join(unknown)}")
+    missing = sorted(KEYS[""] - set(data))
+    # a missing table alone is named by the table's own check below
+    if {"block", "kit"} & set(missing):
+        raise DesignError(f"{where}: the specification lacks {', '.join(missing)}")
     for key in ("block", "kit"):
         if not isinstance(data.get(key), str):
-            raise DesignError(f"{where}: '{key}' must be a name")
+            raise DesignError(f"{where}: '{key}' must be a name, got {data[key]!r}")
+    if data["block"] not in BLOCKS:
+        raise DesignError(f"{where}: block '{data['block']}' is not one that the tool builds: it builds "
+                          f"{', '.join(BLOCKS)}")
     triode = _table(data, "triode", where)["device"]
     try:
         part = kit.device(triode)
@@ -100,7 +113,18 @@ def load(path):
         raise DesignError(f"{where}: [triode] {error}") from None
     if part.polarity != "n":
         raise DesignError(f"{where}: [triode] device {triode} is not an NMOS device")
-    return Design(path, data["block"], data["kit"], _target(data, where), triode, _conveyor(data, where))
+    return Design(path, data["block"], data["kit"], _target(data, where), triode, _conveyor(data, where),
+                  digest(data))
+
+
+def digest(data):
+    """SHA-256 of a specification's content, so that its comments and layout may change without a new sizing."""
+    return hashlib.sha256(json.dumps(data, sort_keys=True).encode()).hexdigest()
+
+
+# the supply range of the specification, and the capacitance across the outputs that the benches write in pF
+VDD_RANGE = (1.71, 1.89)
+COUT_RANGE = (1e-15, 1e-9)
 
 
 def _target(data, where):
@@ -109,6 +133,10 @@ def _target(data, where):
     for key, unit in (("k", "/V"), ("vdd", "V"), ("load", "Ohm"), ("cout", "F"), ("ibias", "A")):
         if values[key] <= 0:
             raise DesignError(f"{where}: [target] {key} must be positive, got {table[key]} {unit}")
+    for key, unit, (low, high) in (("vdd", "V", VDD_RANGE), ("cout", "F", COUT_RANGE)):
+        if not low <= values[key] <= high:
+            raise DesignError(f"{where}: [target] {key} = {table[key]} {unit} is outside the range that the tool "
+                              f"sizes for, {low:g} {unit} to {high:g} {unit}")
     for key in ("vc1", "vc2"):
         if values[key] > values["vdd"]:
             raise DesignError(f"{where}: [target] {key} = {table[key]} V is above vdd = {table['vdd']} V")

@@ -1,4 +1,7 @@
+import contextlib
 import dataclasses
+import hashlib
+import inspect
 import math
 import os
 import shutil
@@ -53,6 +56,25 @@ def lengths(device):
 
 def file_name(device, process, temp):
     return f"{device}_{process}_{temp:g}.npz"
+
+
+def inputs(device, process, temp):
+    """SHA-256 of what a table is made from, so that a rerun can keep a table whose inputs have not changed.
+
+    The conversion of ngspice's output into the table is counted as an input, so that a change to it builds the
+    tables again.
+    """
+    check_names(device, process, temp)
+    text = spice.written(deck(device), process, temp)
+    digest = hashlib.sha256()
+    parts = [text, spice.SPICEINIT, process, repr(float(temp)), inspect.getsource(convert),
+             inspect.getsource(series_resistance)]
+    for path in spice.included(text, Path.cwd()):
+        parts += [str(path), path.read_bytes()]
+    for part in parts:
+        data = part.encode() if isinstance(part, str) else part
+        digest.update(f"{len(data)}\n".encode() + data)
+    return digest.hexdigest()
 
 
 def instance(device, index):
@@ -234,22 +256,31 @@ class Table:
     triode_conductance: numpy.ndarray
     drain_noise: numpy.ndarray
     path: Path | None = None
+    inputs: str | None = None
 
     @property
     def name(self):
         return f"{self.device} table at {self.process}, {self.temp:g} C"
 
-    def save(self, folder):
+    def save(self, folder, inputs):
+        """Write the table with the digest of its inputs (None for none), whole or not at all."""
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / file_name(self.device, self.process, self.temp)
+        stamp = {} if inputs is None else {"inputs": inputs}
         partial = folder / f".{path.name}.partial"
-        with partial.open("wb") as stream:
-            numpy.savez_compressed(stream, note=NOTE, device=self.device, process=self.process,
-                                   temp=float(self.temp), width=self.width, lengths=self.lengths, vsb=self.vsb,
-                                   vgs=self.vgs, vds=self.vds, gtriode=self.triode_conductance,
-                                   sid=self.drain_noise, **self.values)
-        os.replace(partial, path)
+        try:
+            with partial.open("wb") as stream:
+                numpy.savez_compressed(stream, note=NOTE, device=self.device, process=self.process,
+                                       temp=float(self.temp), width=self.width, lengths=self.lengths, vsb=self.vsb,
+                                       vgs=self.vgs, vds=self.vds, gtriode=self.triode_conductance,
+                                       sid=self.drain_noise, **stamp, **self.values)
+                stream.flush()
+                os.fsync(stream.fileno())
+            os.replace(partial, path)
+        except BaseException:
+            partial.unlink(missing_ok=True)
+            raise
         return path
 
     def length_index(self, l):
@@ -435,6 +466,7 @@ def load(device, process, temp, folder=FOLDER):
                 raise GmidError(f"garbled gm/ID table {path}: it has no {', '.join(missing)}")
             arrays = {name: numpy.array(data[name]) for name in ARRAYS}
             labels = (str(data["device"]), str(data["process"]), float(data["temp"]), float(data["width"]))
+            stamp = str(data["inputs"]) if "inputs" in data.files else None
     except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile, zlib.error) as error:
         raise GmidError(f"garbled gm/ID table {path}: {error}") from None
     if labels[:3] != (device, process, float(temp)):
@@ -454,7 +486,15 @@ def load(device, process, temp, folder=FOLDER):
     if not labels[3] > 0:
         raise GmidError(f"garbled gm/ID table {path}: its width is {labels[3]:g} um")
     return Table(device, process, float(temp), labels[3], *axes,
-                 {name: arrays[name] for name in QUANTITIES}, arrays["gtriode"], arrays["sid"], path)
+                 {name: arrays[name] for name in QUANTITIES}, arrays["gtriode"], arrays["sid"], path, stamp)
+
+
+def unchanged(device, process, temp, folder, digest):
+    """Whether the table in folder was built from the inputs of this digest and loads whole."""
+    try:
+        return load(device, process, temp, folder).inputs == digest
+    except GmidError:
+        return False
 
 
 def build(folder=FOLDER, devices=DEVICES, processes=kit.PROCESSES, temps=TEMPERATURES, workers=None,
@@ -466,25 +506,38 @@ def build(folder=FOLDER, devices=DEVICES, processes=kit.PROCESSES, temps=TEMPERA
     spice.worker_count(workers)
     folder = Path(folder)
     runs_folder = folder / "runs"
-    if shutil.which("ngspice") is None:
-        raise GmidError(f"ngspice is not on the PATH, so no table was built and {runs_folder} was left as it was")
-    shutil.rmtree(runs_folder, ignore_errors=True)
     count = len(grid(VSB_TOP, VSB_STEP))
-    jobs, labels = [], {}
+    kept, jobs, labels = [], [], {}
     for device in dict.fromkeys(devices):
         text = deck(device)
         for process in dict.fromkeys(processes):
             for temp in dict.fromkeys(temps):
+                digest = inputs(device, process, temp)
+                if unchanged(device, process, temp, folder, digest):
+                    kept.append((device, process, temp))
+                    continue
                 job = spice.Run(text, f"{device}_{process}_{temp:g}", process, temp, vector_files(count))
                 jobs.append(job)
-                labels[job.name] = (device, process, temp)
+                labels[job.name] = (device, process, temp, digest)
+    total = len(kept) + len(jobs)
     paths = []
-    for done, (job, figures) in enumerate(spice.pool(jobs, runs_folder, workers), 1):
-        device, process, temp = labels[job.name]
-        paths.append(convert(device, process, temp, figures).save(folder))
-        for name in job.vectors:
-            (figures.folder / name).unlink()
-        progress(f"[{done}/{len(jobs)}] {device} at {process}, {temp:g} C: {paths[-1]}")
+    for device, process, temp in kept:
+        paths.append(folder / file_name(device, process, temp))
+        progress(f"[{len(paths)}/{total}] {device} at {process}, {temp:g} C: kept {paths[-1]}, "
+                 f"as its inputs have not changed")
+    if not jobs:
+        return paths
+
+    if shutil.which("ngspice") is None:
+        raise GmidError(f"ngspice is not on the PATH, so no table was built and {runs_folder} was left as it was")
+    shutil.rmtree(runs_folder, ignore_errors=True)
+    with contextlib.closing(spice.pool(jobs, runs_folder, workers)) as done:
+        for job, figures in done:
+            device, process, temp, digest = labels[job.name]
+            paths.append(convert(device, process, temp, figures).save(folder, digest))
+            for name in job.vectors:
+                (figures.folder / name).unlink()
+            progress(f"[{len(paths)}/{total}] {device} at {process}, {temp:g} C: {paths[-1]}")
     return paths
 
 

@@ -1,8 +1,11 @@
 import dataclasses
+import hashlib
 import math
 import os
 import tomllib
 from pathlib import Path
+
+import numpy
 
 from . import conveyor as conveyor_model
 from . import equations, gmid, kit, noise
@@ -38,12 +41,14 @@ SINK_DEVICE = "nfet_01v8"
 SINK_GM_ID = 12.0
 FEED_LENGTH = 2.0
 
-# the architecture's budgets
+# the locked rows, and the architecture's budgets
 SUPPLY_LIMIT = 500e-6
 FEEDTHROUGH_LIMIT = 0.01778
 FEEDTHROUGH_SHARE = 0.8
 FEEDTHROUGH_SPREAD = 2.6
 BANDWIDTH_LIMIT = 20e6
+NOISE_LIMIT = 100e-9
+K_ERROR_LIMIT = 25.0
 
 # the load midpoint's shifter sinks the Z bias errors of four Z outputs: their random part at this many sigma and
 # a systematic part of this share of each Z sink's current (the fold sources' drains sit away from their diode's)
@@ -74,6 +79,48 @@ class Record:
     margins: dict
     budgets: dict
     conveyor_devices: dict
+    digests: dict = dataclasses.field(default_factory=dict)
+    misses: dict = dataclasses.field(default_factory=dict)
+
+
+# the locked rows that the prediction covers: the row, the predicted figure, its sense, the row's limit in the
+# figure's unit, the unit, and the corners at which the row is judged (None for every locked corner)
+ROWS = (("supply_current", "supply_ua", "max", SUPPLY_LIMIT * 1e6, "uA", None),
+        ("bandwidth_in1", "bandwidth_mhz", "min", BANDWIDTH_LIMIT * 1e-6, "MHz", None),
+        ("noise_1mhz", "noise_nv", "max", NOISE_LIMIT * 1e9, "nV/rtHz", None),
+        ("k_error", "k_error_pct", "max", K_ERROR_LIMIT, "%", None),
+        ("feedthrough_in1", "feed_in1", "max", FEEDTHROUGH_LIMIT, "", ("tt",)),
+        ("feedthrough_in2", "feed_in2", "max", FEEDTHROUGH_LIMIT, "", ("tt",)))
+
+
+def table_digest(loaded):
+    """Digest of the gm/ID tables' content by device, process and temperature, whatever their files' dates.
+
+    The arrays are taken in single precision, so that a rebuild on another host whose maths library rounds a last
+    bit otherwise keeps the digest of the same tables.
+    """
+    digest = hashlib.sha256()
+    for (device, process, temp), table in sorted(loaded.items()):
+        digest.update(f"{device} {process} {temp:g} {table.width:g}\n".encode())
+        arrays = [table.lengths, table.vsb, table.vgs, table.vds, table.triode_conductance, table.drain_noise]
+        arrays += [table.values[name] for name in sorted(table.values)]
+        for array in arrays:
+            digest.update(numpy.ascontiguousarray(array, dtype=numpy.float32).tobytes())
+    return digest.hexdigest()
+
+
+def current(design, record, folder=gmid.FOLDER):
+    """SizingError unless the record was sized from the specification and the tables as they are now."""
+    where, command = design.record_path, f"gimtriode size {design.path}"
+    if not record.digests:
+        raise SizingError(f"{where} carries no digest of its specification and tables, so it may be stale: "
+                          f"run {command}")
+    if record.digests.get("specification") != design.digest:
+        raise SizingError(f"{where} was sized from another specification than {design.path} holds now: "
+                          f"run {command}")
+    loaded = tables(folder, kit.CORNERS + kit.CROSSINGS)
+    if record.digests.get("tables") != table_digest(loaded):
+        raise SizingError(f"{where} was sized from other gm/ID tables than {folder} holds now: run {command}")
 
 
 def tables(folder, corners):
@@ -180,7 +227,7 @@ def size(design, folder=gmid.FOLDER):
             m1 = Device(triode, round(on_grid(w / HALVES) * HALVES, 6), float(l), HALVES)
             break
     if m1 is None:
-        raise SizingError(f"no table length of {triode} gives beta1 = {beta1 * 1e6:.1f} uA/V2 with {M1_AREA:g} um2")
+        raise SizingError(too_little_beta(target, lvt, bias, beta1))
 
     # load halves, each R_M2 / 2 at VC2 with its source at the midpoint
     half = lvt.conductance(LOAD_LENGTH, target.vc2 - bias["vcm"], bias["vcm"]) / gmid.WIDTH
@@ -196,6 +243,7 @@ def size(design, folder=gmid.FOLDER):
     peak = greatest_peak({corner.name: corner_peak(design, Corner(corner, loaded), devices, vref, current)
                           for corner in kit.CORNERS})
     bias_point = conveyor_model.Bias(target.ibias, bias["vcm"], SWING, peak, m1, triode)
+    share_check(design, bias_point)
     conveyor = conveyor_model.design(design.conveyor, bias_point, typical, matching)
     levels["compensation_p_um"], levels["compensation_n_um"] = conveyor.compensation
     levels["xbw_target_mhz"] = design.conveyor.xbw * 1e-6
@@ -214,10 +262,60 @@ def size(design, folder=gmid.FOLDER):
         if corner in kit.CORNERS:
             predictions[corner.name] = figures
 
+    digests = {"specification": design.digest, "tables": table_digest(loaded)}
     record = Record(str(shown(design.path)), design.block, CONVEYOR, levels, devices, predictions,
-                    margins, budgets(predictions), conveyor.sizes)
+                    margins, budgets(predictions), conveyor.sizes, digests, misses(predictions))
     check(record)
     return record
+
+
+def too_little_beta(target, lvt, bias, beta1):
+    """The refusal of a beta1 under what M1 of its gate area reaches at the longest table length, with the k and
+    the load that would reach it."""
+    longest = float(lvt.lengths[-1])
+    w = M1_AREA / longest
+    line = lvt.triode(longest, gmid.WIDTH, bias["vcm"], target.vc1 - SWING - bias["vcm"],
+                      target.vc1 + SWING - bias["vcm"])
+    least = max(line.beta * w / gmid.WIDTH, line.beta * HALVES * kit.device(lvt.device).w_min / gmid.WIDTH)
+    return (f"[target] k = {target.k:g} /V with load = {target.load:g} Ohm asks for beta1 = {beta1 * 1e6:.4g} uA/V2, "
+            f"under the {least * 1e6:.4g} uA/V2 that M1 of {M1_AREA:g} um2 reaches at the longest table length of "
+            f"{lvt.device} ({longest:g} um): raise k to at least {least * bias['gain'] * target.load:.4g} /V or "
+            f"lower the load to at most {target.k / (least * bias['gain']):.4g} Ohm")
+
+
+def share_check(design, bias):
+    """SizingError for a conveyor over its supply share, naming the highest k or the highest ibias that it allows."""
+    share, target = design.conveyor.supply, design.target
+    branches = conveyor_model.currents(bias)
+    total = conveyor_model.supply(branches)
+    # the share is compared in whole units of current, so that a sum of units equal to it is not refused
+    if total <= share * (1 + 1e-9):
+        return
+    fixed = conveyor_model.supply({**branches, "fold_source": 0.0, "sink": 0.0})
+    highest = conveyor_model.highest_peak(design.conveyor, bias)
+    if highest <= 0:
+        raise SizingError(f"[target] ibias = {target.ibias * 1e6:.4g} uA: the conveyor's supply of "
+                          f"{total * 1e6:.1f} uA is over its share of {share * 1e6:.1f} uA ([conveyor] supply), and "
+                          f"its bias branches alone draw {fixed * 1e6:.1f} uA: ibias must be under "
+                          f"{target.ibias * share / fixed * 1e6:.4g} uA")
+    raise SizingError(f"[target] k = {target.k:g} /V: the conveyor's supply of {total * 1e6:.1f} uA is over its share "
+                      f"of {share * 1e6:.1f} uA ([conveyor] supply), because the M1 peak of {bias.peak * 1e6:.1f} uA "
+                      f"at ff_cold needs class-A sinks of {conveyor_model.PEAK_FACTOR:g} times it, and the share allows "
+                      f"a peak of at most {highest * 1e6:.1f} uA: the highest k that it allows is "
+                      f"{target.k * highest / bias.peak:.4g} /V at this load; lower k or raise the load")
+
+
+def misses(predictions):
+    """Each locked row that the prediction misses, at its worst corner, with the row's limit and the figure."""
+    found = {}
+    for row, figure, sense, limit, unit, corners in ROWS:
+        names = [name for name in predictions if corners is None or name in corners]
+        pick = max if sense == "max" else min
+        worst = pick(names, key=lambda name: predictions[name][figure])
+        value = predictions[worst][figure]
+        if value > limit if sense == "max" else value < limit:
+            found[row] = {"corner": worst, "sense": sense, "limit": limit, "predicted": value, "unit": unit}
+    return found
 
 
 def z_bias(error, conveyor):
@@ -284,7 +382,7 @@ def corner_figures(design, at, devices, vref, current, conveyor, matching, midpo
                                 / math.sqrt(sink.w * sink.l))
     return {
         "vcm": vcm, "gain": gain, "beta1_ua": line.beta * 1e6, "vt1_mv": line.vt * 1e3, "g1_us": g1 * 1e6,
-        "r_m2_ohm": r_m2, "k_per_volt": k, "peak_ua": peak * 1e6,
+        "r_m2_ohm": r_m2, "k_per_volt": k, "k_error_pct": abs(k / target.k - 1) * 100, "peak_ua": peak * 1e6,
         "supply_ua": supply * 1e6, "noise_nv": noise.density(parts) * 1e9,
         "noise_terms_nv": {name: math.sqrt(value) * 1e9 for name, value in noise.terms(parts).items()},
         "output_pole_mhz": output_pole * 1e-6, "x_pole_mhz": x_pole * 1e-6,
@@ -355,9 +453,10 @@ def shown(path):
         return Path(path).name
 
 
-def number(value, digits=6):
+def number(value, digits=6, name=None):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizingError(f"the sizing record cannot hold {value!r}")
+        named = f" as {name}" if name else ""
+        raise SizingError(f"the sizing record cannot hold {value!r}{named}")
     if isinstance(value, int):
         return str(value)
     text = f"{value:.{digits}g}"
@@ -369,7 +468,7 @@ def key(name):
 
 
 def inline(values, digits=6):
-    return "{" + ", ".join(f"{key(name)} = {number(value, digits) if not isinstance(value, str) else repr_string(value)}"
+    return "{" + ", ".join(f"{key(name)} = {number(value, digits, name) if not isinstance(value, str) else repr_string(value)}"
                            for name, value in values.items()) + "}"
 
 
@@ -381,8 +480,11 @@ def text(record):
     lines = [f"# {NOTE.format(design=record.design)}",
              f"design = {repr_string(record.design)}", f"block = {repr_string(record.block)}",
              f"conveyor = {repr_string(record.conveyor)}", "",
-             "# levels at tt in V, currents in uA, k in 1/V, the load in Ohm and its capacitance in pF", "[levels]"]
-    lines += [f"{name} = {number(value)}" for name, value in record.levels.items()]
+             "# SHA-256 of the specification's content and of the gm/ID tables' arrays that the sizing read",
+             "[digest]"]
+    lines += [f"{name} = {repr_string(value)}" for name, value in record.digests.items()]
+    lines += ["", "# levels at tt in V, currents in uA, k in 1/V, the load in Ohm and its capacitance in pF", "[levels]"]
+    lines += [f"{name} = {number(value, name=name)}" for name, value in record.levels.items()]
     lines += ["", "# W is the whole width in um, drawn as equal fingers",
               "[devices]"]
     lines += [f"{name} = {inline(dataclasses.asdict(device))}" for name, device in record.devices.items()]
@@ -390,12 +492,15 @@ def text(record):
     lines += [f"{name} = {inline(dataclasses.asdict(device))}" for name, device in record.conveyor_devices.items()]
     for corner, figures in record.predictions.items():
         lines += ["", f"[prediction.{corner}]"]
-        lines += [f"{name} = {number(value, 4)}" for name, value in figures.items() if not isinstance(value, dict)]
+        lines += [f"{name} = {number(value, 4, f'{name} at {corner}')}" for name, value in figures.items()
+                  if not isinstance(value, dict)]
         lines += [f"{name} = {inline(value, 4)}" for name, value in figures.items() if isinstance(value, dict)]
     lines += ["", "# margins in V at the locked corners and the crossings", "[margin]"]
     lines += [f"{corner} = {inline(margins, 4)}" for corner, margins in record.margins.items()]
     lines += ["", "# the coupled budgets at their worst corners", "[budget]"]
     lines += [f"{key(name)} = {inline(row, 4)}" for name, row in record.budgets.items()]
+    lines += ["", "# the locked rows that the prediction misses, each at its worst corner", "[miss]"]
+    lines += [f"{name} = {inline(row, 4)}" for name, row in record.misses.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -438,8 +543,9 @@ def read(path):
         missing = sorted(set(conveyor_model.ROLES) - set(conveyor))
         if missing:
             raise ValueError(f"it lacks the conveyor devices {', '.join(missing)}")
+        digests = {name: str(value) for name, value in data.get("digest", {}).items()}
         return Record(str(data["design"]), str(data["block"]), str(data["conveyor"]), levels, devices,
-                      data["prediction"], data["margin"], data["budget"], conveyor)
+                      data["prediction"], data["margin"], data["budget"], conveyor, digests, data.get("miss", {}))
     except (KeyError, TypeError, ValueError, AttributeError, kit.KitError) as error:
         raise SizingError(f"{where}: garbled sizing record ({error})") from None
 
@@ -471,8 +577,12 @@ LEVELS = ("vdd", "vcm", "vref", "vc1", "vc2", "ibias_ua", "shifter_ua", "k_per_v
 
 
 def report(record):
-    """The printed table of sizes, predictions, margins and budgets."""
-    lines = ["devices (W whole, um)"]
+    """The printed table of sizes, predictions, margins and budgets, after the locked rows that the prediction
+    misses."""
+    lines = miss_lines(record)
+    if lines:
+        lines.append("")
+    lines.append("devices (W whole, um)")
     rows = [("role", "device", "W", "L", "fingers")]
     rows += [(name, device.device, f"{device.w:g}", f"{device.l:g}", str(device.fingers))
              for name, device in record.devices.items()]
@@ -508,6 +618,16 @@ def report(record):
              for name, row in record.budgets.items()]
     lines += [""] + columns(rows)
     return "\n".join(lines)
+
+
+def miss_lines(record):
+    lines = []
+    for row, miss in record.misses.items():
+        unit = f" {miss['unit']}" if miss["unit"] else ""
+        bound = "at most" if miss["sense"] == "max" else "at least"
+        lines.append(f"predicted miss of {row}: {miss['predicted']:.4g}{unit} at {miss['corner']}, "
+                     f"where the row asks for {bound} {miss['limit']:g}{unit}")
+    return lines
 
 
 def target_misses(record):

@@ -2,11 +2,14 @@ import argparse
 import concurrent.futures
 import dataclasses
 import math
+import numbers
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
+import threading
 from pathlib import Path
 
 import numpy
@@ -33,10 +36,49 @@ SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 KIT_PREFIX = "sky130_fd_pr__"
 OWN_SEED = re.compile(r"^\s*\.options?\b.*\bseed\s*=", re.I | re.M)
 PLAIN_NAME = re.compile(r"[\w.-]+")
+DIRECTIVE = re.compile(r"\n[ \t]*(\.(?:inc|lib)[^\n]*)", re.I)
+INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(\"[^\"]*\"|'[^']*'|\S+)", re.I)
+LIBRARY_CALL = re.compile(r"^\s*\.lib\s+(\"[^\"]*\"|'[^']*'|\S+)\s+(\S+)", re.I)
+SECTION_END = re.compile(r"^\s*\.endl\b", re.I)
 
 
 class SpiceError(Exception):
     pass
+
+
+class Children:
+    """The ngspice runs of one pool, so that a stop can end every running child and start no other."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running = set()
+        self.stopped = False
+
+    def call(self, command, folder, stream):
+        """The exit code of a command, or None if the pool was stopped before or while it ran."""
+        # a session of its own keeps the terminal's Ctrl-C away from the child, so that the stop is ours to make
+        with self.lock:
+            if self.stopped:
+                return None
+            child = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
+                                     stderr=subprocess.STDOUT, start_new_session=True)
+            self.running.add(child)
+        try:
+            code = child.wait()
+        except BaseException:
+            child.kill()
+            child.wait()
+            raise
+        finally:
+            with self.lock:
+                self.running.discard(child)
+        return None if self.stopped else code
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for child in self.running:
+                child.kill()
 
 
 class Figures(dict):
@@ -115,10 +157,77 @@ def is_number(text):
     return True
 
 
-def run(deck_text, folder, name, corner="tt", temp=None, vectors=(), seed=None):
-    at = "no corner" if corner is None else corner
+def written(deck_text, corner="tt", temp=None, seed=None):
+    """The deck as a run writes it, with the corner's models, the temperature and the seed after the title."""
+    header = "" if corner is None else corner_section(corner) + "\n"
     if temp is not None:
+        header += f".temp {temp:g}\n"
+    if seed is None and corner is not None and corner.endswith("_mm") and not OWN_SEED.search(deck_text):
+        seed = SEED
+    if seed is not None:
+        header += f".option seed={seed}\n"
+    title, _, body = deck_text.partition("\n")
+    return f"{title}\n{header}{body}"
+
+
+def included(text, folder):
+    """Every file that a deck reads through its .include and .lib lines, nested ones too, each once."""
+    found, visited = {}, set()
+
+    def read(path, trail):
+        try:
+            text = path.read_text(errors="replace")
+        except OSError as error:
+            where = " in ".join(reversed(trail))
+            raise SpiceError(f"{where}: {path} cannot be read ({error.strerror or error})") from None
+        found.setdefault(path)
+        return text
+
+    def visit(text, folder, trail):
+        # a search that starts at a newline is several times faster than one anchored at every line
+        for directive in DIRECTIVE.finditer("\n" + text):
+            include, call = INCLUDE.match(directive.group(1)), LIBRARY_CALL.match(directive.group(1))
+            if include:
+                path = (folder / include.group(1).strip("\"'")).resolve()
+                if path not in visited:
+                    visited.add(path)
+                    visit(read(path, trail), path.parent, trail + [str(path)])
+            elif call:
+                path, section = (folder / call.group(1).strip("\"'")).resolve(), call.group(2).lower()
+                if (path, section) not in visited:
+                    visited.add((path, section))
+                    visit(section_of(read(path, trail), section, path), path.parent, trail + [f"{path} {section}"])
+
+    visit(text, Path(folder), ["the deck"])
+    return list(found)
+
+
+def section_of(text, section, path):
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not inside and len(words) == 2 and words[0].lower() == ".lib" and words[1].lower() == section:
+            inside = True
+        elif inside and SECTION_END.match(line):
+            return "\n".join(lines)
+        elif inside:
+            lines.append(line)
+    raise SpiceError(f"{path} has no section {section}" + (" that ends in .endl" if inside else ""))
+
+
+def first_error(text):
+    for line in text.splitlines():
+        if TROUBLE.search(line) and not RECOVERED.match(line):
+            return line.strip()
+    return None
+
+
+def run(deck_text, folder, name, corner="tt", temp=None, vectors=(), seed=None, children=None):
+    at = "no corner" if corner is None else corner
+    if isinstance(temp, numbers.Real) and not isinstance(temp, bool) and math.isfinite(temp):
         at += f", {temp:g} C"
+    elif temp is not None:
+        raise SpiceError(f"deck {name} at {at}: the temperature must be a finite number in C, got {temp!r}")
     where = f"deck {name} at {at}"
     if not PLAIN_NAME.fullmatch(name):
         raise SpiceError(f"{where}: a run name is a plain file name, got {name!r}")
@@ -132,41 +241,40 @@ def run(deck_text, folder, name, corner="tt", temp=None, vectors=(), seed=None):
         raise SpiceError(f"{where}: a seed is a whole number of at least 1, got {seed!r}")
     if seed is not None and OWN_SEED.search(deck_text):
         raise SpiceError(f"{where}: the deck sets a seed of its own and the run gives another")
-    if corner is None:
-        header = ""
-    else:
-        try:
-            header = corner_section(corner) + "\n"
-        except kit.KitError as error:
-            raise SpiceError(f"{where}: {error}") from None
-    if temp is not None:
-        header += f".temp {temp:g}\n"
-    if seed is None and corner is not None and corner.endswith("_mm") and not OWN_SEED.search(deck_text):
-        seed = SEED
-    if seed is not None:
-        header += f".option seed={seed}\n"
+    try:
+        text = written(deck_text, corner, temp, seed)
+    except kit.KitError as error:
+        raise SpiceError(f"{where}: {error}") from None
 
     # a fresh folder for every run, even for a repeated name
     Path(folder).mkdir(parents=True, exist_ok=True)
     home = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=folder))
-    title, _, body = deck_text.partition("\n")
     deck = home / f"{name}.sp"
-    deck.write_text(f"{title}\n{header}{body}")
-    (home / ".spiceinit").write_text(SPICEINIT)
     log = home / f"{name}.log"
-
-    with log.open("w") as stream:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=home, stdin=subprocess.DEVNULL,
-                                  stdout=stream, stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise SpiceError(f"{where}: ngspice is not on the path (log {log})") from None
+    try:
+        deck.write_text(text)
+        (home / ".spiceinit").write_text(SPICEINIT)
+        with log.open("w") as stream:
+            try:
+                code = (children or Children()).call(["ngspice", "-b", deck.name], home, stream)
+            except FileNotFoundError:
+                raise SpiceError(f"{where}: ngspice is not on the path (log {log})") from None
+    except BaseException as error:
+        if not isinstance(error, SpiceError):
+            shutil.rmtree(home, ignore_errors=True)
+        raise
+    if code is None:
+        shutil.rmtree(home, ignore_errors=True)
+        raise SpiceError(f"{where}: stopped before ngspice finished")
     where = f"deck {deck} at {at} (log {log})"
-    if done.returncode < 0:
-        raise SpiceError(f"{where}: ngspice was killed by signal {-done.returncode}")
-    if done.returncode != 0:
-        raise SpiceError(f"{where}: ngspice exited with {done.returncode}")
-    figures, trouble = parse(log.read_text(errors="replace"))
+    if code < 0:
+        raise SpiceError(f"{where}: ngspice was killed by signal {-code}")
+    output = log.read_text(errors="replace")
+    if code != 0:
+        error = first_error(output)
+        said = f", and its first error line is '{error}'" if error else " and printed no error line"
+        raise SpiceError(f"{where}: ngspice exited with {code}{said}")
+    figures, trouble = parse(output)
     if trouble:
         raise SpiceError(f"{where}: {trouble[0]}")
     if not figures:
@@ -199,17 +307,36 @@ def worker_count(workers=None):
 
 
 def pool(runs, folder, workers=None):
+    """Each run and its figures as it finishes.
+
+    A stop (Ctrl-C), a failed run or a caller that leaves early ends every run still going: their ngspice
+    children are killed, their run folders removed and no waiting run is started. A failed run keeps its folder,
+    for the log that its error names.
+    """
     runs = list(runs)
     count = min(worker_count(workers), max(len(runs), 1))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=count) as executor:
-        futures = {executor.submit(run, item.deck, folder, item.name, item.corner, item.temp, item.vectors,
-                                   item.seed): item for item in runs}
-        try:
-            for future in concurrent.futures.as_completed(futures):
-                yield futures[future], future.result()
-        finally:
-            for future in futures:
-                future.cancel()
+    children = Children()
+    executor = concurrent.futures.ThreadPoolExecutor(max_workers=count)
+    futures, handed = {}, set()
+    try:
+        for item in runs:
+            future = executor.submit(run, item.deck, folder, item.name, item.corner, item.temp, item.vectors,
+                                     item.seed, children)
+            futures[future] = item
+        for future in concurrent.futures.as_completed(futures):
+            figures = future.result()
+            handed.add(future)
+            yield futures[future], figures
+    finally:
+        for future in futures:
+            future.cancel()
+        children.stop()
+        executor.shutdown(wait=True, cancel_futures=True)
+
+        # a run that finished after the stop is dropped with the rest
+        for future in futures:
+            if future not in handed and not future.cancelled() and future.exception() is None:
+                shutil.rmtree(future.result().folder, ignore_errors=True)
 
 
 def instances(text):
@@ -269,11 +396,21 @@ def locked(corner):
     return None
 
 
+def temperature(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"must be a finite temperature in C, got {text!r}")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gimtriode.spice", description="run one deck in batch")
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt", help="a process section such as ss or tt_mm, or a locked corner")
-    parser.add_argument("--temp", type=float, help="default: the locked corner's")
+    parser.add_argument("--temp", type=temperature, help="in C, default: the locked corner's")
     parser.add_argument("--vdd", type=float, help="default: the locked corner's")
     parser.add_argument("--cells", default="cells", help="folder of the cells that the deck instantiates")
     parser.add_argument("--folder", default="build/spice")
@@ -290,6 +427,9 @@ def main(argv=None):
     except (OSError, SpiceError) as error:
         print(f"spice: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print(f"spice: {path} stopped", file=sys.stderr)
+        return 130
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"log {figures.log}")

@@ -69,7 +69,7 @@ def laid_out(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     spec = project(tmp_path)
     build = tmp_path / "build"
-    assert cli.main(["layout", str(spec), "--build", str(build)]) == 0
+    assert cli.main(["layout", str(spec), "--build", str(build), "--tables", str(ROOT / "build" / "gmid")]) == 0
     return spec, build
 
 
@@ -80,7 +80,8 @@ def test_layout_without_magic_keeps_the_earlier_views(laid_out, capsys, monkeypa
     empty = tmp_path / "no_tools"
     empty.mkdir()
     monkeypatch.setenv("PATH", str(empty))
-    one_line_error(capsys, ["layout", str(spec), "--build", str(build)], "magic is not on the PATH")
+    one_line_error(capsys, ["layout", str(spec), "--build", str(build), "--tables", str(ROOT / "build" / "gmid")],
+                   "magic is not on the PATH")
     assert snapshot(build) == before
 
 
@@ -183,3 +184,121 @@ def test_temperature_that_is_not_a_number(tmp_path, capsys, temps, message):
     assert stopped.value.code == 2
     assert message in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
+
+
+TABLES = ROOT / "build" / "gmid"
+
+
+@pytest.fixture
+def sized_copy(tmp_path, capsys):
+    """A copy of the design sized afresh, and the sizing record that it wrote."""
+    spec = project(tmp_path)
+    assert cli.main(["size", str(spec), "--tables", str(TABLES)]) == 0
+    capsys.readouterr()
+    return spec, spec.with_name("multiplier.sizes.toml").read_bytes()
+
+
+@pytest.mark.parametrize("old, new", [("k = 0.30", "k = 0.20"), ("k = 0.30", "k = 0.3000001")],
+                         ids=["k_0.20", "k_just_past"])
+@pytest.mark.parametrize("command", ["netlist", "layout", "sim"])
+def test_stale_record_is_refused(sized_copy, tmp_path, capsys, command, old, new):
+    spec, record = sized_copy
+    spec.write_text(GOOD.replace(old, new))
+    build = tmp_path / "build"
+    err = one_line_error(capsys, [command, str(spec), "--build", str(build), "--tables", str(TABLES)],
+                         f"was sized from another specification than {spec} holds now: run gimtriode size {spec}")
+    assert not build.exists()
+    assert spec.with_name("multiplier.sizes.toml").read_bytes() == record
+
+
+def test_record_of_the_same_content_is_current(sized_copy, tmp_path, capsys):
+    spec, _ = sized_copy
+    spec.write_text("# the same design with another comment\n" + GOOD.replace("k = 0.30", "k = 0.3"))
+    build = tmp_path / "build"
+    assert cli.main(["netlist", str(spec), "--build", str(build), "--tables", str(TABLES)]) == 0
+    assert (build / "cells" / "multiplier.spice").is_file()
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no digest", "carries no digest of its specification and tables, so it may be stale: run gimtriode size"),
+    ("other tables", "was sized from other gm/ID tables than"),
+])
+def test_record_without_a_matching_table_digest_is_refused(sized_copy, tmp_path, capsys, damage, message):
+    spec, record = sized_copy
+    text = record.decode()
+    start = text.index("[digest]")
+    if damage == "no digest":
+        text = text[:start] + text[text.index("[levels]"):]
+    else:
+        line = next(line for line in text[start:].splitlines() if line.startswith("tables = "))
+        digest = line.split('"')[1]
+        text = text.replace(line, f'tables = "{digest[:-1]}{"0" if digest[-1] != "0" else "1"}"')
+    spec.with_name("multiplier.sizes.toml").write_text(text)
+    build = tmp_path / "build"
+    one_line_error(capsys, ["netlist", str(spec), "--build", str(build), "--tables", str(TABLES)], message)
+    assert not build.exists()
+
+
+def refuse_writes_under(monkeypatch, build):
+    """Refuse every file opened for writing and every folder made under build, as on a read-only folder; the
+    tests run as root, for whom a folder's mode bits do not stop a write."""
+    opened, made = pathlib.Path.open, os.mkdir
+
+    def inside(path):
+        return Path(os.path.abspath(path)).is_relative_to(build)
+
+    def refused_open(self, mode="r", *arguments, **keywords):
+        if inside(self) and any(flag in mode for flag in "wax+"):
+            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(self))
+        return opened(self, mode, *arguments, **keywords)
+
+    def refused_mkdir(path, *arguments, **keywords):
+        if inside(path) and not os.path.exists(path):
+            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(path))
+        return made(path, *arguments, **keywords)
+
+    monkeypatch.setattr(pathlib.Path, "open", refused_open)
+    monkeypatch.setattr(os, "mkdir", refused_mkdir)
+
+
+def test_layout_into_a_read_only_build_folder_names_it(tmp_path, capsys, monkeypatch):
+    spec = project(tmp_path)
+    build = tmp_path / "build"
+    build.mkdir()
+    refuse_writes_under(monkeypatch, build)
+    err = one_line_error(capsys, ["layout", str(spec), "--build", str(build)],
+                         f"cannot write the layout into the build folder {build}: Permission denied")
+    assert ".layout-" not in err
+    assert not list(build.iterdir())
+
+
+def test_second_design_keeps_the_views_of_the_first(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    shutil.copytree(ROOT / "designs", tmp_path / "designs")
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "gmid").symlink_to(TABLES)
+    assert cli.main(["netlist"]) == 0
+    out = capsys.readouterr().out
+    assert out.splitlines()[0] == "design designs/multiplier.toml, views in build"
+    assert "wrote build/cells/multiplier.spice" in out.splitlines()
+    before = snapshot(tmp_path / "build" / "cells"), snapshot(tmp_path / "build" / "benches")
+
+    assert cli.main(["netlist", "designs/multiplier_vcm040.toml"]) == 0
+    out = capsys.readouterr().out
+    assert out.splitlines()[0] == "design designs/multiplier_vcm040.toml, views in build/designs/multiplier_vcm040"
+    assert "wrote build/designs/multiplier_vcm040/cells/multiplier.spice" in out.splitlines()
+    assert (snapshot(tmp_path / "build" / "cells"), snapshot(tmp_path / "build" / "benches")) == before
+    first = (tmp_path / "build" / "cells" / "multiplier.spice").read_text()
+    second = (tmp_path / "build" / "designs" / "multiplier_vcm040" / "cells" / "multiplier.spice").read_text()
+    assert first != second
+
+
+def test_explicit_build_folder_is_kept(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    shutil.copytree(ROOT / "designs", tmp_path / "designs")
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "gmid").symlink_to(TABLES)
+    assert cli.main(["netlist", "designs/multiplier_vcm040.toml", "--build", "elsewhere"]) == 0
+    assert capsys.readouterr().out.splitlines()[0] == "design designs/multiplier_vcm040.toml, views in elsewhere"
+    assert (tmp_path / "elsewhere" / "cells" / "multiplier.spice").is_file()
+    assert not (tmp_path / "build" / "cells").exists()

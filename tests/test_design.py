@@ -44,6 +44,10 @@ def test_default_design_loads():
     (target("xbw"), f"xbw = {round(CONVEYOR['xbw'])}"),
     (target("offset"), "offset = 1e-300"),
     (target("supply"), "supply = 5e-324"),
+    ("vdd = 1.8", "vdd = 1.71"),
+    ("vdd = 1.8", "vdd = 1.89"),
+    ("cout = 1e-12", "cout = 1e-15"),
+    ("cout = 1e-12", "cout = 1e-9"),
 ])
 def test_specification_at_a_limit_loads(tmp_path, change):
     old, new = change
@@ -79,7 +83,7 @@ def conveyor_cases():
     # target levels
     (("vc1 = 1.45", "vc1 = 1.81"), "vc1 = 1.81 V is above vdd = 1.8 V"),
     (("vc2 = 1.3", "vc2 = 1.81"), "vc2 = 1.81 V is above vdd = 1.8 V"),
-    (("vdd = 1.8", "vdd = 1.44"), "vc1 = 1.45 V is above vdd = 1.44 V"),
+    (("vc1 = 1.45", "vc1 = 1.8001"), "vc1 = 1.8001 V is above vdd = 1.8 V"),
     (("vcm = 0.35", "vcm = 1.5"), "0 < vcm < vc1"),
     (("vcm = 0.35", "vcm = 1.45"), "0 < vcm < vc1"),
     (("vcm = 0.35", "vcm = 0"), "0 < vcm < vc1"),
@@ -111,14 +115,39 @@ def conveyor_cases():
     (("[triode]\ndevice = \"nfet_01v8_lvt\"", ""), r"the table \[triode\] is missing"),
     (("[target]", "[aim]"), r"unknown key aim"),
     (("block = ", "colour = \"red\"\nblock = "), "unknown key colour"),
-    (("block = \"multiplier\"", ""), "'block' must be a name"),
-    (("kit = \"sky130A\"", "kit = 130"), "'kit' must be a name"),
+    (("block = \"multiplier\"", ""), "the specification lacks block"),
+    (("block = \"multiplier\"", "block = 130"), "'block' must be a name, got 130"),
+    (("kit = \"sky130A\"", "kit = 130"), "'kit' must be a name, got 130"),
+    (("block = \"multiplier\"", "block = \"mixer\""),
+     "block 'mixer' is not one that the tool builds: it builds multiplier"),
+
+    # the ranges that the tool sizes for, just past each end
+    (("vdd = 1.8", "vdd = 1.7099"), r"\[target\] vdd = 1.7099 V is outside the range that the tool sizes for, "
+                                    r"1.71 V to 1.89 V"),
+    (("vdd = 1.8", "vdd = 1.8901"), r"vdd = 1.8901 V is outside the range"),
+    (("cout = 1e-12", "cout = 0.99e-15"), r"\[target\] cout = 9.9e-16 F is outside the range that the tool sizes "
+                                          r"for, 1e-15 F to 1e-09 F"),
+    (("cout = 1e-12", "cout = 1.01e-9"), r"cout = 1.01e-09 F is outside the range"),
+    (("cout = 1e-12", "cout = 1e300"), r"cout = 1e\+300 F is outside the range"),
 ])
 def test_bad_specification_stops(tmp_path, change, message):
     old, new = change
     assert old in GOOD
     with pytest.raises(design.DesignError, match=message):
         design.load(write(tmp_path, GOOD.replace(old, new)))
+
+
+@pytest.mark.parametrize("text", ["", "# no keys\n"])
+def test_empty_specification_names_every_missing_key(tmp_path, text):
+    with pytest.raises(design.DesignError, match="the specification lacks block, conveyor, kit, target, triode"):
+        design.load(write(tmp_path, text))
+
+
+def test_digest_follows_the_content_and_not_the_comments(tmp_path):
+    digest = design.load(ROOT / "designs" / "multiplier.toml").digest
+    assert len(digest) == 64
+    assert design.load(write(tmp_path, "# another comment\n" + GOOD.replace("k = 0.30", "k = 0.3"))).digest == digest
+    assert design.load(write(tmp_path, GOOD.replace("k = 0.30", "k = 0.3000001"))).digest != digest
 
 
 def test_old_format_is_refused(tmp_path):

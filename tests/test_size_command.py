@@ -150,7 +150,11 @@ def test_committed_design_sizes_to_the_committed_record(tmp_path, capsys, monkey
     assert cli.main(["size", "specs/copy.toml", "--tables", str(TABLES)]) == 0
     out, err = capsys.readouterr()
     assert err == ""
-    assert out.startswith("devices (W whole, um)\n")
+    assert out.startswith("design specs/copy.toml\n")
+    assert out.splitlines()[1:4] == [
+        "predicted miss of bandwidth_in1: 18.74 MHz at ss_hot, where the row asks for at least 20 MHz",
+        "predicted miss of feedthrough_in2: 0.02734 at tt, where the row asks for at most 0.01778",
+        "", ] and out.splitlines()[4] == "devices (W whole, um)"
     assert out.endswith("wrote specs/copy.sizes.toml\n")
     assert sorted(path.name for path in (tmp_path / "specs").iterdir()) == ["copy.sizes.toml", "copy.toml"]
 
@@ -188,3 +192,64 @@ def test_default_arguments_size_the_committed_design(tmp_path, capsys, monkeypat
     assert cli.main(["size"]) == 0
     assert capsys.readouterr().out.endswith("wrote designs/multiplier.sizes.toml\n")
     assert (tmp_path / "designs" / "multiplier.sizes.toml").read_bytes() == RECORD.read_bytes()
+
+
+def strict(spec, *extra):
+    return cli.main(["size", str(spec), "--tables", str(TABLES), *extra])
+
+
+def test_predicted_miss_is_printed_first_and_written(tmp_path, capsys):
+    spec = spec_folder(tmp_path, GOOD.replace(target("supply"), "supply = 260e-6").replace("k = 0.30", "k = 0.36"),
+                       False)
+    assert strict(spec) == 0
+    out, err = capsys.readouterr()
+    lines = out.splitlines()
+    assert lines[0] == f"design {spec}"
+    assert re.fullmatch(r"predicted miss of supply_current: 530 uA at tt, where the row asks for at most "
+                        r"500 uA", lines[1]), lines[1]
+    assert err == ""
+    record = sizing.read(spec.with_name("multiplier.sizes.toml"))
+    assert record.misses["supply_current"]["predicted"] > 500
+
+
+@pytest.mark.parametrize("supply, code", [("260e-6", 3), ("220e-6", 3)])
+def test_strict_exits_with_3_on_a_predicted_miss(tmp_path, capsys, supply, code):
+    spec = spec_folder(tmp_path, GOOD.replace(target("supply"), f"supply = {supply}"), False)
+    assert strict(spec, "--strict") == code
+    out, err = capsys.readouterr()
+    assert out.splitlines()[1].startswith("predicted miss of ")
+    assert "--strict" in err
+    assert spec.with_name("multiplier.sizes.toml").is_file()
+
+
+@pytest.mark.parametrize("bound, code", [(1.0001, 3), (0.9999, 0)], ids=["just_past", "just_inside"])
+def test_strict_exit_follows_a_limit_just_past_the_prediction(tmp_path, capsys, monkeypatch, bound, code):
+    # the bandwidth row is moved to just above or just below the record's worst predicted bandwidth, so that the
+    # one row decides the exit code
+    record = sizing.read(RECORD)
+    worst = min(figures["bandwidth_mhz"] for figures in record.predictions.values())
+    rows = [(row, figure, sense, worst * bound if row == "bandwidth_in1" else limit, unit, corners)
+            for row, figure, sense, limit, unit, corners in sizing.ROWS if row in ("bandwidth_in1", "noise_1mhz")]
+    monkeypatch.setattr(sizing, "ROWS", tuple(rows))
+    spec = spec_folder(tmp_path, GOOD, False)
+    assert strict(spec, "--strict") == code
+    out = capsys.readouterr().out
+    assert ("predicted miss of bandwidth_in1" in out) == (code == 3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("k = 0.30", "k = 1e-30"), r"\[target\] k = 1e-30 /V with load = 5000 Ohm asks for beta1 = [\d.e+-]+ uA/V2, under "
+                                r"the [\d.]+ uA/V2 that M1 of 50 um2 reaches at the longest table length of "
+                                r"nfet_01v8_lvt \([\d.]+ um\): raise k to at least [\d.]+ /V or lower the load to at "
+                                r"most [\d.e+-]+ Ohm"),
+    (("ibias = 10e-6", "ibias = 10"), r"\[target\] ibias = 1e\+07 uA"),
+    (("k = 0.30", "k = 0.5"), r"\[target\] k = 0.5 /V: the conveyor's supply of [\d.]+ uA is over its share of "
+                              r"220.0 uA \(\[conveyor\] supply\), because the M1 peak of [\d.]+ uA at ff_cold .* the "
+                              r"highest k that it allows is 0.3\d+ /V at this load; lower k or raise the load"),
+])
+def test_refusal_names_the_key_and_the_way_out(tmp_path, capsys, change, message):
+    old, new = change
+    spec = spec_folder(tmp_path, GOOD.replace(old, new, 1), True)
+    err = refused(capsys, spec, TABLES, "")
+    assert err.startswith(f"gimtriode: {spec}: "), err
+    assert re.search(message, err), err

@@ -169,3 +169,74 @@ print vt_mv
     simulated = spice.run(deck, tmp_path, "threshold", "tt", temp=27)["vt_mv"] * 1e-3
     table = gmid.load("nfet_01v8_lvt", "tt", 27, TABLES)
     assert table.threshold(14.0, 0.5) == pytest.approx(simulated, abs=0.005)
+
+
+def test_predicted_rows_follow_the_locked_table():
+    import tomllib
+    locked = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "multiplier.limits.toml").read_text())["spec"]}
+    for row, _, sense, limit, unit, _ in sizing.ROWS:
+        assert locked[row][sense] == pytest.approx(limit, rel=1e-12), row
+        assert locked[row].get("unit", "") == unit, row
+
+
+def clean_predictions(record):
+    """Predictions at every locked corner, each figure moved well inside its row."""
+    predictions = {name: dict(figures) for name, figures in record.predictions.items()}
+    for figures in predictions.values():
+        figures.update(supply_ua=400.0, bandwidth_mhz=30.0, noise_nv=50.0, k_error_pct=5.0, feed_in1=0.01,
+                       feed_in2=0.01)
+    return predictions
+
+
+@pytest.mark.parametrize("row, figure, inside, past", [
+    ("supply_current", "supply_ua", 500.0, 500.01),
+    ("bandwidth_in1", "bandwidth_mhz", 20.0, 19.99),
+    ("noise_1mhz", "noise_nv", 100.0, 100.01),
+    ("k_error", "k_error_pct", 25.0, 25.01),
+    ("feedthrough_in1", "feed_in1", 0.01778, 0.017781),
+    ("feedthrough_in2", "feed_in2", 0.01778, 0.017781),
+])
+def test_predicted_miss_just_past_each_row(record, row, figure, inside, past):
+    predictions = clean_predictions(record)
+    predictions["tt"][figure] = inside
+    assert sizing.misses(predictions) == {}
+    predictions["tt"][figure] = past
+    found = sizing.misses(predictions)
+    assert list(found) == [row]
+    assert found[row]["corner"] == "tt" and found[row]["predicted"] == past
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("figure, values, worst", [
+    ("supply_ua", {"ff_cold": 560.0, "fs": 520.0}, "ff_cold"),
+    ("bandwidth_mhz", {"ss_hot": 14.2, "sf": 16.4}, "ss_hot"),
+])
+def test_predicted_miss_names_the_worst_corner_in_both_orders(record, order, figure, values, worst):
+    predictions = clean_predictions(record)
+    for corner, value in list(values.items())[::order]:
+        predictions[corner][figure] = value
+    predictions = dict(list(predictions.items())[::order])
+    (miss,) = sizing.misses(predictions).values()
+    assert miss["corner"] == worst and miss["predicted"] == values[worst]
+
+
+def test_feedthrough_is_judged_at_tt_alone(record):
+    predictions = clean_predictions(record)
+    predictions["ss_hot"]["feed_in1"] = 0.03
+    assert sizing.misses(predictions) == {}
+
+
+def test_report_prints_the_misses_first(record):
+    predictions = clean_predictions(record)
+    predictions["ss_hot"]["bandwidth_mhz"] = 18.7
+    text = sizing.report(dataclasses.replace(record, misses=sizing.misses(predictions)))
+    assert text.splitlines()[0] == ("predicted miss of bandwidth_in1: 18.7 MHz at ss_hot, where the row asks for "
+                                    "at least 20 MHz")
+    assert text.splitlines()[1] == "" and text.splitlines()[2] == "devices (W whole, um)"
+
+
+def test_missing_figure_in_a_prediction_fails(record):
+    predictions = clean_predictions(record)
+    del predictions["fs"]["bandwidth_mhz"]
+    with pytest.raises(KeyError):
+        sizing.misses(predictions)

@@ -1,4 +1,4 @@
-import subprocess
+import math
 from pathlib import Path
 
 import pytest
@@ -130,21 +130,72 @@ def test_figure_that_is_not_a_number_raises(tmp_path):
         spice.run(deck, tmp_path, "divider", corner=None)
 
 
-def test_crash_raises(tmp_path, monkeypatch):
-    def killed(command, **options):
-        return subprocess.CompletedProcess(command, -11)
-    monkeypatch.setattr(spice.subprocess, "run", killed)
+def test_crash_raises(tmp_path, fake_ngspice):
+    fake_ngspice("vb_mv = 750\\n", code=-11)
     with pytest.raises(spice.SpiceError, match="signal 11"):
         spice.run(DIVIDER, tmp_path, "divider", corner=None)
 
 
-def test_nonzero_exit_raises_even_with_figures(tmp_path, monkeypatch):
-    def failed(command, stdout, **options):
-        stdout.write("vb_mv = 750\n")
-        return subprocess.CompletedProcess(command, 1)
-    monkeypatch.setattr(spice.subprocess, "run", failed)
-    with pytest.raises(spice.SpiceError, match="exited with 1"):
+def test_nonzero_exit_raises_even_with_figures(tmp_path, fake_ngspice):
+    fake_ngspice("vb_mv = 750\\n", code=1)
+    with pytest.raises(spice.SpiceError, match="ngspice exited with 1 and printed no error line$"):
         spice.run(DIVIDER, tmp_path, "divider", corner=None)
+
+
+# ngspice's own words for a deck that holds no circuit, and the line it stops on
+NO_CIRCUIT = "Error: incomplete or empty netlist"
+GARBLED = "not a deck\nthis line is no element\n(((\nr1 a\n"
+
+
+@pytest.mark.parametrize("text", [GARBLED, ""], ids=["garbled", "empty"])
+def test_failed_run_names_the_first_error_line_of_ngspice(tmp_path, text):
+    with pytest.raises(spice.SpiceError, match=rf"\(log .*garbled.log\): ngspice exited with 1, and its first error "
+                                               rf"line is '{NO_CIRCUIT}'$"):
+        spice.run(text, tmp_path, "garbled", corner=None)
+
+
+@pytest.mark.parametrize("text", [GARBLED, ""], ids=["garbled", "empty"])
+def test_command_line_prints_the_first_error_line_of_ngspice(tmp_path, capsys, monkeypatch, text):
+    # the kit's models take seconds to load, and neither deck reaches them
+    monkeypatch.setattr(spice, "lib_line", lambda process, mismatch=False: "* no models")
+    deck = tmp_path / "garbled.sp"
+    deck.write_text(text)
+    assert spice.main([str(deck), "--folder", str(tmp_path / "runs")]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.startswith("spice: deck ") and err.count("\n") == 1
+    assert err.endswith(f"ngspice exited with 1, and its first error line is '{NO_CIRCUIT}'\n")
+
+
+def test_first_error_line_passes_the_homotopies_that_ngspice_recovered_from():
+    assert spice.first_error("Warning: Dynamic gmin stepping failed\ndoAnalyses: iteration limit reached\n"
+                             "  run simulation(s) aborted\n") == "run simulation(s) aborted"
+    assert spice.first_error("Warning: source stepping failed\nvb = 1\n") is None
+    assert spice.first_error("") is None
+
+
+def test_first_error_line_is_the_earlier_of_two():
+    first, second = "Error: unknown subckt: x2 b 0 cell", "Error: incomplete or empty netlist"
+    assert spice.first_error(f"{first}\n{second}\n") == first
+    assert spice.first_error(f"{second}\n{first}\n") == second
+
+
+@pytest.mark.parametrize("value", ["inf", "-inf", "nan", "warm"])
+def test_command_line_refuses_a_temperature_that_is_no_finite_number(tmp_path, capsys, value):
+    deck = tmp_path / "half.sp"
+    deck.write_text(LVT_HALF)
+    with pytest.raises(SystemExit) as stopped:
+        spice.main([str(deck), f"--temp={value}", "--folder", str(tmp_path / "runs")])
+    assert stopped.value.code == 2
+    assert f"argument --temp: must be a finite temperature in C, got '{value}'" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("temp", [math.inf, -math.inf, math.nan, "27", True])
+def test_run_refuses_a_temperature_that_is_no_finite_number(tmp_path, temp):
+    with pytest.raises(spice.SpiceError, match="temperature must be a finite number in C"):
+        spice.run(DIVIDER, tmp_path, "divider", corner=None, temp=temp)
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_missing_ngspice_raises(tmp_path, monkeypatch):
@@ -430,6 +481,36 @@ def test_committed_quad_bench_runs_as_it_stands(tmp_path):
     text = spice.deck((root / "benches" / "quad.sp").read_text(), root / "cells", 1.71)
     figures = spice.run(text, tmp_path, "quad", "ss", temp=85)
     assert figures["g1_us"] == pytest.approx(figures["g1p_us"], rel=1e-6) and figures["g1_us"] > 0
+
+
+def test_included_files_of_the_kit_section_are_read_once_each():
+    library = kit.find().model_library
+    files = spice.included(spice.written("deck\n.end\n", "tt", 27), ".")
+    assert files[0] == library.resolve()
+    assert library.parent.resolve() / "continuous" / "models_fet.spice" in files
+    assert len(set(files)) == len(files)
+    assert not any("__ss" in path.name for path in files)
+
+
+def test_included_files_follow_nested_includes_from_their_own_folder(tmp_path):
+    (tmp_path / "inner").mkdir()
+    (tmp_path / "inner" / "a.spice").write_text('.inc "../b.spice"\n* .include nothing.spice\n')
+    (tmp_path / "b.spice").write_text(".lib 'inner/c.lib' fast\n")
+    (tmp_path / "inner" / "c.lib").write_text(".lib slow\n.include absent.spice\n.endl slow\n"
+                                              ".lib fast\n.include ../b.spice\n.endl fast\n")
+    files = spice.included("deck\n.include inner/a.spice\n.end\n", tmp_path)
+    assert [path.relative_to(tmp_path) for path in files] == [Path("inner/a.spice"), Path("b.spice"),
+                                                              Path("inner/c.lib")]
+
+
+@pytest.mark.parametrize("library, says", [
+    (".lib slow\n.endl slow\n", "has no section fast$"),
+    (".lib fast\n.include b.spice\n", "has no section fast that ends in .endl"),
+])
+def test_included_files_refuse_a_library_without_the_section(tmp_path, library, says):
+    (tmp_path / "c.lib").write_text(library)
+    with pytest.raises(spice.SpiceError, match=says):
+        spice.included("deck\n.lib c.lib fast\n.end\n", tmp_path)
 
 
 @pytest.mark.parametrize("corner, expected", [("ss", ("ss_hot", 85, 1.71)), ("ff_cold", ("ff_cold", -40, 1.89)),

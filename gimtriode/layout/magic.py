@@ -51,8 +51,11 @@ def build(design, record, build="build"):
     """Write and run the Magic script in a scratch folder, and move its views into build/ only when all are made."""
     kit.find(design.kit)
     build = Path(build)
-    build.mkdir(parents=True, exist_ok=True)
-    scratch = Path(tempfile.mkdtemp(prefix=".layout-", dir=build))
+    try:
+        build.mkdir(parents=True, exist_ok=True)
+        scratch = Path(tempfile.mkdtemp(prefix=".layout-", dir=build))
+    except OSError as error:
+        raise MagicError(f"cannot write the layout into the build folder {build}: {error.strerror or error}") from None
     try:
         script = scratch / "layout" / f"{quad.CELL}.tcl"
         script.parent.mkdir()

@@ -36,6 +36,15 @@ missing. Every command below runs in the environment, as `build/venv/bin/python 
 | `make views` | copies build/cells, build/benches and build/layout to the committed cells/, benches/ and layout/ |
 
 Generators write only into build/, except the sizing record, which `gimtriode size` writes beside its specification.
+The views of designs/multiplier.toml, which the sign-off reads, go to build/, and those of any other design to
+build/designs/NAME/, named after its file (`--build` names another folder). Every command prints the design that it
+worked on. `netlist`, `layout` and `sim` refuse a sizing record that no longer matches its specification or the
+gm/ID tables, and name `gimtriode size`.
+
+A command exits 0 when it is done, 2 when it refuses an input (the message names the key, the value and the accepted
+range), and 130 when Ctrl-C stops it. `gimtriode size` writes the record and prints the locked rows that its own
+prediction misses first; it exits 3 on such a miss only under `--strict`, because `make check` sizes the design file
+before the sign-off judges it. "Sizing" (sections "Refusals" and "Exit codes") lists every refusal.
 The committed views in cells/, benches/ and layout/ change only through `make views`, and the sign-off holds each of
 them equal to a fresh build. `make check` stops when a build changes a committed file, the sizing record included.
 

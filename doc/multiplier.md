@@ -33,7 +33,7 @@ operating point without nodesets. `signoff run` and `gimtriode sim` run the same
 
 | Testbench | Analyses | Figures |
 |---|---|---|
-| benches/dc.sp | op, then dc of in1,d from -0.3 V to 0.3 V in 50 mV steps within each 0.1 V step of in2,d | supply_ua, k_per_volt (least-squares fit of k x y over the grid), error_pct (largest distance from the fit over k x 0.09 V2), k_error_pct (against 0.3 /V), the operating point |
+| benches/dc.sp | op, then dc of in1,d from -0.3 V to 0.3 V in 50 mV steps within each 0.1 V step of in2,d | supply_ua, k_per_volt (least-squares fit of k x y over the grid), error_pct (largest distance from the fit over k x 0.09 V2), k_error_pct (against the k target of the sizing record), the operating point |
 | benches/noise.sp | noise of v(outp, outn) from 10 kHz to 20 MHz, both inputs at zero | onoise_1mhz_nv, onoise_int_uv |
 | benches/ac.sp | ac with in1 driven at in2,d = +0.3 V, then in2 driven at in1,d = +0.3 V | bw_in1_mhz, bw_in2_mhz |
 | benches/tune.sp | dc over the four corners of the input grid at five VC2 levels from 1.04 V to 1.8 V | k at each level, k_ratio |

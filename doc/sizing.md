@@ -29,10 +29,75 @@ same command runs after step 4, and the record lists them under [conveyor_device
 | conveyor.offset | V | sigma of the conveyor's X differential offset |
 | conveyor.supply | A | the conveyor's share of the supply, ibias included |
 
-A specification is refused, and nothing is written, when a key is unknown or missing, a number is not finite, k,
-vdd, the load, cout or ibias is not positive, VC1 or VC2 lies above vdd, the triode device is unknown or not an
-NMOS device, a conveyor target is not positive, the conveyor's supply exceeds its share, a gm/ID table is missing,
-or condition (11) or (12) keeps less than 100 mV at a locked corner.
+`block` names the block to size. The tool builds only the multiplier, so a specification of any other block is
+refused with the list of the blocks it builds. `kit` names the process kit, which must lie under $PDK_ROOT.
+
+## Refusals
+
+A refusal prints one line that starts with `gimtriode:` and names the file, the key, the value and what the tool
+accepts. `gimtriode size` writes no sizing record when it refuses, and `netlist`, `layout` and `sim` write no view.
+
+| Refusal | Reason |
+|---|---|
+| no such specification file, a folder, not UTF-8 text, not valid TOML | the file cannot be read as a specification |
+| unknown key, or a table that lacks a key | every key of the table above is needed, and a misspelt key would be silently ignored |
+| the specification lacks block or kit | the tool cannot tell what it sizes, or in which kit |
+| a block that the tool does not build | only the multiplier is built (the message lists the blocks) |
+| a number that is not finite | inf and nan cannot be sized or written into the record |
+| k, the load, cout, ibias or a conveyor target not positive | each enters a ratio or a square root |
+| vdd outside 1.71 V to 1.89 V | the 1.8 V devices are specified over this supply range, which the corners and crossings span |
+| cout outside 1 fF to 1 nF | a capacitance outside this range is not one that a block on the chip drives, and the record, which holds cout in pF, cannot hold 1e300 F |
+| VC1 or VC2 above vdd, or vcm not between 0 and VC1 | the triode devices must have their gates inside the supply and above the core |
+| a triode device that is unknown or not NMOS | M1, M1' and M2 are NMOS devices of the kit |
+| a gm/ID table is missing or garbled | the sizing reads the kit only through the tables (`gimtriode tables` builds them) |
+| the level shifter cannot carry its current, or no length gives its area | the follower and sink must reach the kit's matching figures at 7.5 uA |
+| k with the load asks for a beta1 under what M1 of 50 um2 reaches at the longest table length | the message gives the least k and the greatest load that M1 can reach, so that k is raised or the load lowered |
+| the conveyor's supply over its share for k | the message names the M1 peak at ff_cold, the peak that the share allows and the highest k that it allows, so that k is lowered or the load raised |
+| the conveyor's bias branches alone over the share for ibias | the message gives the greatest ibias that the share allows |
+| condition (11) or (12) keeps less than 100 mV at a locked corner | the triode devices would leave triode somewhere in the range |
+| the compensation capacitor or a conveyor diode cannot be drawn | the conveyor's design procedure found no MIM side or length ("DXCCII conveyor", section "Design procedure") |
+| a sizing record that is missing, garbled or stale | see section "The sizing record" |
+
+## The sizing record
+
+The record holds the devices, the levels, the predictions at each locked corner, the margins at every corner and
+crossing, the budgets and, under [digest], two SHA-256 digests: one of the specification's content (its comments and
+layout do not count) and one of every gm/ID table it read. `gimtriode netlist`, `layout` and `sim` read the sizes
+from the record and refuse it, naming `gimtriode size`, when it carries no digest, when the specification no longer
+has the content it was sized from, or when the tables in the folder that `--tables` names (build/gmid by default)
+differ from those it read.
+
+The [budget] table holds the three coupled budgets of the architecture at their worst corners: the supply at
+ff_cold against the 500 uA row, each feedthrough at tt against its budget bound of 80 % of the 0.01778 row, and the
+bandwidth at ss_hot against the 20 MHz row. Each line gives the predicted figure, the bound, the sense (max or min)
+and the margin, which is negative where the budget is missed.
+
+The [miss] table holds every locked row that the prediction misses, at its worst locked corner, with the row's limit
+and the predicted figure. `gimtriode size` prints these lines first, before the sizes. The feedthrough rows are
+predicted at tt alone, where the mismatch samples run. For the design file, the record predicts 18.74 MHz of
+bandwidth at ss_hot against 20 MHz and a feedthrough of in2 of 0.02734 against 0.01778, so both rows are printed as
+predicted misses. The sign-off, not the prediction, judges the rows.
+
+## Exit codes
+
+| Code | Meaning |
+|---|---|
+| 0 | done; for `size`, the record is written, whether or not the prediction misses a row |
+| 2 | refused (the message names the reason), or a command line that cannot be parsed |
+| 3 | `size --strict` only: the record is written, and the prediction misses at least one locked row |
+| 130 | stopped by Ctrl-C (SIGINT); the ngspice runs under way are ended and their run folders removed |
+
+A predicted miss fails only under `--strict`, because `make check` sizes the design file before the sign-off judges
+it, and its record already predicts two misses. A stopped `gimtriode tables` keeps every table that it finished, and
+a rerun keeps each table whose inputs (the deck, the kit's model files it reads, the corner, the temperature and the
+conversion code) have not changed, printing that it kept it.
+
+## Build folders
+
+The views of designs/multiplier.toml, which the sign-off reads, go to build/ (build/cells, build/benches,
+build/layout, build/mag, build/gds). The views of every other design go to build/designs/NAME/, with NAME the stem of
+its file, so designs/multiplier_vcm040.toml writes into build/designs/multiplier_vcm040/. `--build FOLDER` names
+another folder. Every command prints the design that it worked on and the folder of its views.
 
 ## Procedure
 
