@@ -127,13 +127,10 @@ def test_build_that_is_a_regular_file(tmp_path, capsys):
     assert build.read_text() == "not a folder\n"
 
 
-def test_read_only_build_folder(tmp_path, capsys, monkeypatch):
-    # the tests run as root, for whom a folder's mode bits do not stop a write, so every write and folder made
-    # under the build folder is refused as the kernel refuses it on a read-only folder
-    spec = project(tmp_path)
-    build = tmp_path / "build"
-    build.mkdir()
-    opened, made = pathlib.Path.open, pathlib.Path.mkdir
+def refuse_writes_under(monkeypatch, build):
+    """Refuse every file opened for writing and every folder made under build, as on a read-only folder; the
+    tests run as root, for whom a folder's mode bits do not stop a write."""
+    opened, made = pathlib.Path.open, os.mkdir
 
     def inside(path):
         return Path(os.path.abspath(path)).is_relative_to(build)
@@ -143,13 +140,20 @@ def test_read_only_build_folder(tmp_path, capsys, monkeypatch):
             raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(self))
         return opened(self, mode, *arguments, **keywords)
 
-    def refused_mkdir(self, *arguments, **keywords):
-        if inside(self) and not self.exists():
-            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(self))
-        return made(self, *arguments, **keywords)
+    def refused_mkdir(path, *arguments, **keywords):
+        if inside(path) and not os.path.exists(path):
+            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(path))
+        return made(path, *arguments, **keywords)
 
     monkeypatch.setattr(pathlib.Path, "open", refused_open)
-    monkeypatch.setattr(pathlib.Path, "mkdir", refused_mkdir)
+    monkeypatch.setattr(os, "mkdir", refused_mkdir)
+
+
+def test_read_only_build_folder(tmp_path, capsys, monkeypatch):
+    spec = project(tmp_path)
+    build = tmp_path / "build"
+    build.mkdir()
+    refuse_writes_under(monkeypatch, build)
     one_line_error(capsys, ["netlist", str(spec), "--build", str(build)], "Permission denied")
     assert not list(build.iterdir())
 
@@ -203,11 +207,14 @@ def sized_copy(tmp_path, capsys):
 @pytest.mark.parametrize("command", ["netlist", "layout", "sim"])
 def test_stale_record_is_refused(sized_copy, tmp_path, capsys, command, old, new):
     spec, record = sized_copy
-    spec.write_text(GOOD.replace(old, new))
     build = tmp_path / "build"
-    err = one_line_error(capsys, [command, str(spec), "--build", str(build), "--tables", str(TABLES)],
-                         f"was sized from another specification than {spec} holds now: run gimtriode size {spec}")
-    assert not build.exists()
+    assert cli.main(["netlist", str(spec), "--build", str(build), "--tables", str(TABLES)]) == 0
+    capsys.readouterr()
+    before = snapshot(build)
+    spec.write_text(GOOD.replace(old, new))
+    one_line_error(capsys, [command, str(spec), "--build", str(build), "--tables", str(TABLES)],
+                   f"was sized from another specification than {spec} holds now: run gimtriode size {spec}")
+    assert snapshot(build) == before
     assert spec.with_name("multiplier.sizes.toml").read_bytes() == record
 
 
@@ -239,28 +246,6 @@ def test_record_without_a_matching_table_digest_is_refused(sized_copy, tmp_path,
     assert not build.exists()
 
 
-def refuse_writes_under(monkeypatch, build):
-    """Refuse every file opened for writing and every folder made under build, as on a read-only folder; the
-    tests run as root, for whom a folder's mode bits do not stop a write."""
-    opened, made = pathlib.Path.open, os.mkdir
-
-    def inside(path):
-        return Path(os.path.abspath(path)).is_relative_to(build)
-
-    def refused_open(self, mode="r", *arguments, **keywords):
-        if inside(self) and any(flag in mode for flag in "wax+"):
-            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(self))
-        return opened(self, mode, *arguments, **keywords)
-
-    def refused_mkdir(path, *arguments, **keywords):
-        if inside(path) and not os.path.exists(path):
-            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(path))
-        return made(path, *arguments, **keywords)
-
-    monkeypatch.setattr(pathlib.Path, "open", refused_open)
-    monkeypatch.setattr(os, "mkdir", refused_mkdir)
-
-
 def test_layout_into_a_read_only_build_folder_names_it(tmp_path, capsys, monkeypatch):
     spec = project(tmp_path)
     build = tmp_path / "build"
@@ -272,11 +257,18 @@ def test_layout_into_a_read_only_build_folder_names_it(tmp_path, capsys, monkeyp
     assert not list(build.iterdir())
 
 
-def test_second_design_keeps_the_views_of_the_first(tmp_path, capsys, monkeypatch):
+@pytest.fixture
+def designs_copy(tmp_path, monkeypatch):
+    """A working folder holding a copy of designs/ and the project's tables, as the project's root does."""
     monkeypatch.chdir(tmp_path)
     shutil.copytree(ROOT / "designs", tmp_path / "designs")
     (tmp_path / "build").mkdir()
     (tmp_path / "build" / "gmid").symlink_to(TABLES)
+    return tmp_path
+
+
+def test_second_design_keeps_the_views_of_the_first(designs_copy, capsys):
+    tmp_path = designs_copy
     assert cli.main(["netlist"]) == 0
     out = capsys.readouterr().out
     assert out.splitlines()[0] == "design designs/multiplier.toml, views in build"
@@ -293,11 +285,8 @@ def test_second_design_keeps_the_views_of_the_first(tmp_path, capsys, monkeypatc
     assert first != second
 
 
-def test_explicit_build_folder_is_kept(tmp_path, capsys, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    shutil.copytree(ROOT / "designs", tmp_path / "designs")
-    (tmp_path / "build").mkdir()
-    (tmp_path / "build" / "gmid").symlink_to(TABLES)
+def test_explicit_build_folder_is_kept(designs_copy, capsys):
+    tmp_path = designs_copy
     assert cli.main(["netlist", "designs/multiplier_vcm040.toml", "--build", "elsewhere"]) == 0
     assert capsys.readouterr().out.splitlines()[0] == "design designs/multiplier_vcm040.toml, views in elsewhere"
     assert (tmp_path / "elsewhere" / "cells" / "multiplier.spice").is_file()

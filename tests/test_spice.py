@@ -331,16 +331,21 @@ print shift_mv
 """
 
 
-def test_mismatch_corner_gets_the_fixed_seed(tmp_path):
-    first = spice.run(MISMATCH, tmp_path, "shift", "tt_mm", temp=27)
+@pytest.fixture(scope="module")
+def fixed_seed(tmp_path_factory):
+    """One run of the mismatch deck at the fixed seed, which the seed tests share."""
+    return spice.run(MISMATCH, tmp_path_factory.mktemp("seed"), "shift", "tt_mm", temp=27)
+
+
+def test_mismatch_corner_gets_the_fixed_seed(tmp_path, fixed_seed):
     second = spice.run(MISMATCH, tmp_path, "shift", "tt_mm", temp=27)
-    assert f".option seed={spice.SEED}" in (first.folder / "shift.sp").read_text().splitlines()
-    assert first == second
-    assert first["shift_mv"] != 0
+    assert f".option seed={spice.SEED}" in (fixed_seed.folder / "shift.sp").read_text().splitlines()
+    assert fixed_seed == second
+    assert fixed_seed["shift_mv"] != 0
 
 
-def test_another_seed_draws_another_sample(tmp_path):
-    first = spice.run(MISMATCH, tmp_path, "shift", "tt_mm", temp=27)
+def test_another_seed_draws_another_sample(tmp_path, fixed_seed):
+    first = fixed_seed
     other = spice.run(MISMATCH, tmp_path, "shift", "tt_mm", temp=27, seed=spice.SEED + 1)
     assert first["shift_mv"] != other["shift_mv"]
 
