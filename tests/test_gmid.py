@@ -34,19 +34,27 @@ def test_comparison_refuses_a_figure_that_is_no_positive_number(value):
         agree(value, 1.0, 0.01)
 
 
-def operating_point(device, process, temp, l, vgs, vds, vsb, folder):
+def operating_points(device, process, temp, points, folder):
+    """ID and gm by .op at each (L, |Vgs|, |Vds|, |Vsb|) point, all in one run."""
     model = kit.device(device).model
     sign = -1 if kit.device(device).polarity == "p" else 1
-    lines = [f"{device} at one table point", f"vb b 0 {-sign * vsb:g}"]
-    for name, gate in (("mid", vgs), ("up", vgs + STEP), ("down", vgs - STEP)):
-        lines += [f"vg_{name} g_{name} 0 {sign * gate:g}", f"vd_{name} d_{name} 0 {sign * vds:g}",
-                  f"x_{name} d_{name} g_{name} 0 b {model} w={gmid.WIDTH:g} l={l:g}"]
-    lines += [".control", "op",
-              f"let id_op = {-sign} * i(vd_mid)",
-              f"let gm_op = {-sign} * (i(vd_up) - i(vd_down)) / {2 * STEP:g}",
-              "print id_op gm_op", ".endc", ".end"]
+    lines, prints = [f"{device} at table points"], []
+    for index, (l, vgs, vds, vsb) in enumerate(points):
+        lines += [f"vb{index} b{index} 0 {-sign * vsb:g}"]
+        for name, gate in (("mid", vgs), ("up", vgs + STEP), ("down", vgs - STEP)):
+            lines += [f"vg_{name}{index} g_{name}{index} 0 {sign * gate:g}",
+                      f"vd_{name}{index} d_{name}{index} 0 {sign * vds:g}",
+                      f"x_{name}{index} d_{name}{index} g_{name}{index} 0 b{index} {model} w={gmid.WIDTH:g} l={l:g}"]
+        prints += [f"let id_op{index} = {-sign} * i(vd_mid{index})",
+                   f"let gm_op{index} = {-sign} * (i(vd_up{index}) - i(vd_down{index})) / {2 * STEP:g}",
+                   f"print id_op{index} gm_op{index}"]
+    lines += [".control", "op", *prints, ".endc", ".end"]
     figures = spice.run("\n".join(lines) + "\n", folder, f"op_{device}", process, temp)
-    return figures["id_op"], figures["gm_op"]
+    return [(figures[f"id_op{index}"], figures[f"gm_op{index}"]) for index in range(len(points))]
+
+
+def operating_point(device, process, temp, l, vgs, vds, vsb, folder):
+    return operating_points(device, process, temp, [(l, vgs, vds, vsb)], folder)[0]
 
 
 # device, process, temperature, L (um), |Vgs|, |Vds|, |Vsb| (V)
@@ -138,11 +146,22 @@ def test_triode_comparison_fails_without_the_body_effect(side):
     assert not agree(table.triode(10.0, 2 * gmid.WIDTH, 0.0, 1.30 - vs, 1.60 - vs).vt, vt, 0.05)
 
 
-@pytest.mark.parametrize("gm_id", [5.0, 12.0, 20.0])
-def test_gm_id_look_up_matches_op_at_its_gate_voltage(tmp_path, gm_id):
+GM_IDS = (5.0, 12.0, 20.0)
+
+
+@pytest.fixture(scope="module")
+def gm_id_points(tmp_path_factory):
+    """The look-up at each gm/ID and ngspice's ID and gm at its gate voltage, from one run."""
     table = gmid.load("nfet_01v8_lvt", "tt", 27, TABLES)
-    found = table.at_gm_id(gm_id, 1.0, 0.9, 0.0)
-    current, gm = operating_point("nfet_01v8_lvt", "tt", 27, 1.0, found.vgs, 0.9, 0.0, tmp_path)
+    found = [table.at_gm_id(gm_id, 1.0, 0.9, 0.0) for gm_id in GM_IDS]
+    simulated = operating_points("nfet_01v8_lvt", "tt", 27, [(1.0, point.vgs, 0.9, 0.0) for point in found],
+                                 tmp_path_factory.mktemp("gm_id"))
+    return dict(zip(GM_IDS, zip(found, simulated)))
+
+
+@pytest.mark.parametrize("gm_id", GM_IDS)
+def test_gm_id_look_up_matches_op_at_its_gate_voltage(gm_id_points, gm_id):
+    found, (current, gm) = gm_id_points[gm_id]
     assert agree(found.id_w * gmid.WIDTH, current, 0.02), f"ID/W {found.id_w:.4g} A/um against {current / 4:.4g}"
     assert agree(gm_id, gm / current, 0.02), f"gm/ID {gm / current:.4g} /V by .op at Vgs = {found.vgs:.4f} V"
 
