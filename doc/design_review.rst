@@ -259,9 +259,9 @@ documents or the messages, or a gap in the tests.
      - A predicted miss is printed first and written to the record's [miss] table, and the command exits 3 on it
        only under ``--strict``. A refusal exits 2 always.
      - tests/test_size_command.py, tests test_predicted_miss_is_printed_first_and_written,
-       test_strict_exits_with_3_on_a_predicted_miss (a supply share of 260 uA exits 3 under ``--strict``, 220 uA
-       exits 0) and test_strict_exit_follows_a_limit_just_past_the_prediction. ``make check`` sizes the design file
-       without ``--strict``.
+       test_strict_exits_with_3_on_a_predicted_miss (a supply share of 260 uA and the design file's 220 uA) and
+       test_strict_exit_follows_a_limit_just_past_the_prediction (a bandwidth row just past the worst predicted
+       figure exits 3, one just inside it exits 0). ``make check`` sizes the design file without ``--strict``.
    * - 23
      - An inverting Xn stage (Xn = 2 VCM - Xp through two equal resistors) counts the offsets of the Xp follower
        and of the inverter twice, and at weight 2 the Xp groups alone reproduce today's feedthrough of in2.
