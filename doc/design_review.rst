@@ -123,8 +123,8 @@ documents or the messages, or a gap in the tests.
      - The budget names ya - yb beside osA - osB, and the sizing sets the shifter areas from the kit's mismatch.
        The conveyor's design procedure sets the pair areas from its offset target, with long fold sinks and one
        tail a pair of the difference stage.
-     - conveyor_offset, missed at 3.45 mV sigma against 3.70 mV predicted (tests/test_conveyor.py holds the two
-       within 30 %), open as multiplier:spec:conveyor_offset/schematic with its attempts ("DXCCII conveyor",
+     - conveyor_offset, missed at 3.45 mV sigma against 3.70 mV predicted (tests/test_conveyor.py holds the
+       sign-off's sigma within 30 % of the prediction), open as multiplier:spec:conveyor_offset/schematic with its attempts ("DXCCII conveyor",
        section "Attempts"). feedthrough_in2 on the multiplier's schematic fell from 0.088 to 0.0355 and is still
        missed, open as multiplier:spec:feedthrough_in2/schematic.
    * - 13
@@ -163,8 +163,9 @@ documents or the messages, or a gap in the tests.
      - medium
      - The regulators' tails take their gate from a PMOS diode of their own, fed by a unit sink from ibias
        (2.5 uA more supply). The benches take gains from ac analyses, skip the first Newton attempt and use KLU.
-     - tests/test_conveyor.py runs the conveyor's operating point at the five locked corners and fails on true
-       gmin stepping; with the tails moved back to pb it failed at all five.
+     - tests/test_conveyor.py reads the logs of the sign-off's conveyor and conveyor_supply runs at the five locked
+       corners and fails on true gmin stepping. With the tails moved back to pb, a run of the conveyor's operating
+       point needed it at all five.
    * - Mismatch offset in the DC error
      - An offset between the vref shifter and the in1 shifters adds about 4 G1 times the offset to the summed Z
        current. With ideal conveyors and M1 of 8 um by 10 um a side, 1 mV on the vref path raised the DC error

@@ -98,19 +98,20 @@ def run(design, record, chosen, build="build", workers=None):
             vectors = ("dc.txt",) if name == "dc" else ()
             jobs.append(spice.Run(text, f"{name}_{corner.name}", corner.process, corner.temp, vectors))
     done = {(job.name): figures for job, figures in spice.pool(jobs, build / "sim", workers)}
-    results = []
-    for corner in chosen:
-        dc, noisy = done[f"dc_{corner.name}"], done[f"noise_{corner.name}"]
-        where = f"dc deck at {corner.name} (log {dc.log})"
-        for name in ("supply_ua", "vcm_v", "g1_us", "r_m2_ohm", "k_per_volt", "error_pct"):
-            if name not in dc:
-                raise SimError(f"{where}: the deck printed no {name}")
-        if "onoise_1mhz_nv" not in noisy:
-            raise SimError(f"noise deck at {corner.name} (log {noisy.log}): the deck printed no onoise_1mhz_nv")
-        k, error, peak = dc_figures(dc, where)
-        results.append(Result(corner, k, error, dc["supply_ua"], peak, noisy["onoise_1mhz_nv"], dc["vcm_v"],
-                              dc["g1_us"], dc["r_m2_ohm"], dc["k_per_volt"], dc["error_pct"], (dc.log, noisy.log)))
-    return results
+    return [result(corner, done[f"dc_{corner.name}"], done[f"noise_{corner.name}"]) for corner in chosen]
+
+
+def result(corner, dc, noisy):
+    """The figures of one corner from the runs of its dc and noise decks."""
+    where = f"dc deck at {corner.name} (log {dc.log})"
+    for name in ("supply_ua", "vcm_v", "g1_us", "r_m2_ohm", "k_per_volt", "error_pct"):
+        if name not in dc:
+            raise SimError(f"{where}: the deck printed no {name}")
+    if "onoise_1mhz_nv" not in noisy:
+        raise SimError(f"noise deck at {corner.name} (log {noisy.log}): the deck printed no onoise_1mhz_nv")
+    k, error, peak = dc_figures(dc, where)
+    return Result(corner, k, error, dc["supply_ua"], peak, noisy["onoise_1mhz_nv"], dc["vcm_v"], dc["g1_us"],
+                  dc["r_m2_ohm"], dc["k_per_volt"], dc["error_pct"], (dc.log, noisy.log))
 
 
 # figures of the dc and noise decks beside the sizing record's prediction for the same corner

@@ -6,6 +6,8 @@ import pytest
 
 from gimtriode import design, render, sizing, spice
 
+import report
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 AC_STAND_IN = (CASES / "ac_stand_in.spice").read_text()
@@ -152,7 +154,7 @@ def test_garbled_ngspice_output_fails(built, fake_ngspice, bench, stand_in, outp
         measure(built, bench, stand_in, f"garbled_{bench}")
 
 
-# real design at tt
+# real design, at the corner where the sign-off finds the least bandwidth
 
 def operating_point_deck(built):
     """The ac bench's circuit at its in1 operating point, printing what the hand estimate needs."""
@@ -181,14 +183,17 @@ def operating_point_deck(built):
     return f"{circuit}.control\nop\n{lets}\nprint {' '.join(prints)}\n.endc\n\n.end\n"
 
 
-def test_in1_bandwidth_at_tt_against_the_output_and_shifter_poles(built):
-    folder, values = built
-    cells = folder / "cells"
-    bench = spice.run(spice.deck((folder / "benches" / "ac.sp").read_text(), cells, 1.8), folder / "runs", "ac_tt",
-                      "tt", temp=27)
-    point = spice.run(spice.deck(operating_point_deck(built), cells, 1.8), folder / "runs", "ac_tt_op", "tt",
-                      temp=27)
-    cout = float(values["cout"].rstrip("p")) * 1e-12
+@pytest.fixture(scope="module")
+def in1_point(built):
+    """The sign-off's bandwidth from in1, at its worst corner, and the operating point of the ac bench there."""
+    found = report.row("bandwidth_in1")
+    folder, corner = built[0], found.corner
+    deck = spice.deck(operating_point_deck(built), folder / "cells", found.vdd)
+    return found, spice.run(deck, folder / "runs", f"ac_op_{corner.name}", corner.process, temp=corner.temp)
+
+
+def poles(built, point):
+    cout = float(built[1]["cout"].rstrip("p")) * 1e-12
 
     # M2a and M2b run in series from outp through vo to outn, and vo is held by its shifters, so the differential
     # output sees the whole r_m2_ohm across cout. A single pole that leaves out every other pole and the Z outputs'
@@ -202,9 +207,33 @@ def test_in1_bandwidth_at_tt_against_the_output_and_shifter_poles(built):
 
     # two real poles taken as one at the root of their inverse squares; it leaves out the X loop's pole and so
     # errs high unless the shifter's overstated load outweighs that
-    combined = 1 / math.sqrt(output_pole ** -2 + shifter_pole ** -2)
+    return output_pole, 1 / math.sqrt(output_pole ** -2 + shifter_pole ** -2)
 
-    measured = bench["bw_in1_mhz"]
-    assert measured / 1.5 < output_pole < 1.5 * measured
-    assert output_pole > measured
-    assert measured / 1.5 < combined < 1.5 * measured
+
+def poles_hold(measured, output_pole, combined):
+    return measured / 1.5 < output_pole < 1.5 * measured and output_pole > measured and \
+        measured / 1.5 < combined < 1.5 * measured
+
+
+def test_in1_bandwidth_of_the_sign_off_against_the_output_and_shifter_poles(built, in1_point):
+    found, point = in1_point
+    output_pole, combined = poles(built, point)
+    print(f"{found.figure} {found.value:.2f} MHz at {found.corner.name}: output pole {output_pole:.2f} MHz, "
+          f"with the shifter's {combined:.2f} MHz")
+    assert poles_hold(found.value, output_pole, combined), \
+        (f"{report.REPORT}: {found.figure} is {found.value:.2f} MHz at {found.corner.name}, against an output pole of "
+         f"{output_pole:.2f} MHz and {combined:.2f} MHz with the shifter's")
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5, -1.0])
+def test_in1_bandwidth_off_by_a_factor_or_sign_fails_the_poles(built, in1_point, factor):
+    found, point = in1_point
+    assert not poles_hold(factor * found.value, *poles(built, point))
+
+
+@pytest.mark.parametrize("damage", list(report.DAMAGES))
+def test_sign_off_report_without_the_bandwidth_fails(tmp_path, damage):
+    path, says = report.damaged(tmp_path, damage, "bandwidth_in1")
+    with pytest.raises(report.ReportError, match=says) as raised:
+        report.row("bandwidth_in1", path)
+    assert str(raised.value).startswith(f"{path}: ")

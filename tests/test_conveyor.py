@@ -1,9 +1,9 @@
 import contextlib
 import dataclasses
 import io
+import json
 import math
 import re
-import statistics
 from pathlib import Path
 
 import pytest
@@ -11,11 +11,13 @@ import pytest
 from gimtriode import cli, conveyor, kit, render, sizing, spice
 from gimtriode import design as design_file
 
+import report
+
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "gmid"
 GOOD = (ROOT / "designs" / "multiplier.toml").read_text()
 WORKERS = 3
-SEEDS = range(1, 41)
+SAMPLES = 40
 
 # the bench's circuit with a three-point sweep of Y about one level, the gains taken across it
 SWEEP = """.control
@@ -29,6 +31,7 @@ print points gain_p zgain_p zgain_n
 .end
 """
 
+# the multiplier's operating point with no current into both outputs, then with each current of the cases
 MIDPOINT = """multiplier operating point with a current into both outputs
 vsup vdd 0 {{vdd}}
 ibias vdd ibias {ibias}u
@@ -38,16 +41,20 @@ vin1n in1n 0 {vref}
 vin2p in2p 0 {vc1}
 vin2n in2n 0 {vc1}
 vvc2 vc2 0 {vc2}
-iinjectp 0 outp {inject}
-iinjectn 0 outn {inject}
+iinjectp 0 outp 0
+iinjectn 0 outn 0
 xdut in1p in1n vref in2p in2n outp outn vc2 ibias vdd 0 multiplier
 .control
-op
-let out_cm = (v(outp) + v(outn)) / 2
-print out_cm
-.endc
+{injections}.endc
 .end
 """
+INJECTION = """alter iinjectp dc = {inject}
+alter iinjectn dc = {inject}
+op
+let out_cm_{name} = (v(outp) + v(outn)) / 2
+print out_cm_{name}
+"""
+MIDPOINT_CASES = {"none": 0, "plus": 1, "minus": -1, "ten": 10}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -158,29 +165,58 @@ def test_compensation_by_hand(sized, role, level, planted):
         f"compensation {hand * 1e15:.0f} fF by hand ({planted:g} x), {drawn * 1e15:.0f} fF drawn"
 
 
-# the predicted offset against mismatch samples
+# the predicted offset against the sign-off's mismatch samples
 
-@pytest.fixture(scope="module")
-def offsets(sized, tmp_path_factory):
-    bench = (sized.build / "benches" / "conveyor_offset.sp").read_text()
-    deck = spice.deck(bench, sized.build / "cells", 1.8)
-    runs = [spice.Run(deck, f"seed_{seed}", "tt_mm", 27, seed=seed) for seed in SEEDS]
-    folder = tmp_path_factory.mktemp("offset_runs")
-    found = {run.seed: figures["offset_mv"] for run, figures in spice.pool(runs, folder, WORKERS)}
-    assert sorted(found) == list(SEEDS)
-    return [found[seed] for seed in SEEDS]
+def offset_sigma(path=report.REPORT):
+    found = report.row("conveyor_offset", path)
+    if (found.corner.name, found.statistic, found.samples) != ("tt", "sigma", SAMPLES):
+        taken = f"the {found.statistic} of {found.samples} samples" if found.statistic else "one run"
+        raise report.ReportError(f"{path}: figure {found.figure} is {taken} at {found.corner.name}, not the sigma of "
+                                 f"{SAMPLES} samples at tt")
+    return found
 
 
-def test_offset_sigma_against_the_prediction(sized, offsets):
+def test_offset_sigma_of_the_sign_off_against_the_prediction(sized):
     predicted = sized.exact.predictions["tt"]["offset_mv"]
-    sigma = statistics.stdev(offsets)
-    ratio = sigma / predicted
+    found = offset_sigma()
+    ratio = found.value / predicted
     miss = "high" if ratio < 1 else "low"
-    print(f"X offset sigma over {len(offsets)} seeds {sigma:.3f} mV, mean {statistics.mean(offsets):.3f} mV, "
-          f"predicted {predicted:.3f} mV: ratio {ratio:.3f}, the prediction is {abs(1 - ratio) * 100:.0f} % {miss}")
-    assert len(set(offsets)) == len(offsets), "the seeds drew equal samples"
-    assert within(sigma, predicted, 0.30), \
-        f"sigma {sigma:.3f} mV over {len(offsets)} seeds, predicted {predicted:.3f} mV, ratio {ratio:.3f}"
+    print(f"X offset sigma over {SAMPLES} samples {found.value:.3f} mV ({found.figure}), predicted {predicted:.3f} mV: "
+          f"ratio {ratio:.3f}, the prediction is {abs(1 - ratio) * 100:.0f} % {miss}")
+    assert within(found.value, predicted, 0.30), \
+        (f"{report.REPORT}: {found.figure} is a sigma of {found.value:.3f} mV over {SAMPLES} samples, predicted "
+         f"{predicted:.3f} mV, ratio {ratio:.3f}")
+
+
+@pytest.mark.parametrize("factor, accepted", [(1.299, True), (1.301, False), (0.701, True), (0.699, False),
+                                              (2.0, False), (0.5, False), (-1.0, False)])
+def test_offset_comparison_limits(sized, factor, accepted):
+    predicted = sized.exact.predictions["tt"]["offset_mv"]
+    assert within(factor * predicted, predicted, 0.30) is accepted
+
+
+@pytest.mark.parametrize("damage", list(report.DAMAGES))
+def test_sign_off_report_without_the_offset_fails(tmp_path, damage):
+    path, says = report.damaged(tmp_path, damage, "conveyor_offset")
+    with pytest.raises(report.ReportError, match=says) as raised:
+        offset_sigma(path)
+    assert str(raised.value).startswith(f"{path}: ")
+
+
+@pytest.mark.parametrize("text, says", [
+    ("3.446502 mV (at most 1.1) at tt, 3sigma of 40 samples", "the 3sigma of 40 samples at tt"),
+    ("3.446502 mV (at most 1.1) at tt, sigma of 30 samples", "the sigma of 30 samples at tt"),
+    ("3.446502 mV (at most 1.1) at ss_hot, sigma of 40 samples", "the sigma of 40 samples at ss_hot"),
+    ("3.446502 mV (at most 1.1) at tt; 5 values from 3.1 to 3.446502", "one run at tt"),
+])
+def test_offset_of_other_samples_fails(tmp_path, text, says):
+    copied = report.load("spec.conveyor_offset.schematic")
+    copied["figures"]["spec.conveyor_offset.schematic"] = 3.446502
+    report.item_of(copied, "conveyor_offset")["text"] = text
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(copied))
+    with pytest.raises(report.ReportError, match=f"figure spec.conveyor_offset.schematic is {says}, not the sigma"):
+        offset_sigma(path)
 
 
 # refusals of the procedure
@@ -326,13 +362,13 @@ def midpoint(sized, tmp_path_factory):
     current = sizing.MIDPOINT_SPREAD * 2 * predictions["z_error_ua"] + 4 * sizing.Z_SYSTEMATIC * sink
     assert current == pytest.approx(levels["midpoint_shifters"] * levels["shifter_ua"]
                                     - predictions["midpoint_margin_ua"], rel=1e-6)
-    runs = []
-    for name, factor in (("none", 0), ("plus", 1), ("minus", -1), ("ten", 10)):
-        deck = MIDPOINT.format(ibias=levels["ibias_ua"], vref=levels["vref"], vc1=levels["vc1"], vc2=levels["vc2"],
-                               inject=f"{factor * current:.6g}u")
-        runs.append(spice.Run(spice.deck(deck, sized.build / "cells", 1.8), name, "tt", 27))
-    found = {run.name: figures["out_cm"] for run, figures in
-             spice.pool(runs, tmp_path_factory.mktemp("midpoint_runs"), WORKERS)}
+    injections = "".join(INJECTION.format(name=name, inject=f"{factor * current * 1e-6:.6e}")
+                         for name, factor in MIDPOINT_CASES.items())
+    deck = MIDPOINT.format(ibias=levels["ibias_ua"], vref=levels["vref"], vc1=levels["vc1"], vc2=levels["vc2"],
+                           injections=injections)
+    figures = spice.run(spice.deck(deck, sized.build / "cells", 1.8), tmp_path_factory.mktemp("midpoint_runs"),
+                        "midpoint", "tt", 27)
+    found = {name: figures[f"out_cm_{name}"] for name in MIDPOINT_CASES}
     return current, {name: value - found["none"] for name, value in found.items()}
 
 
@@ -355,19 +391,49 @@ def test_ten_times_the_midpoint_current_moves_the_common_mode_further(midpoint):
         f"{10 * current:.2f} uA into both outputs moves the output common mode by {moved['ten'] * 1e3:+.1f} mV"
 
 
-# the operating point at every locked corner, which dynamic gmin stepping must find without the slower fallback
+# the operating points of the sign-off's conveyor runs at every locked corner, which dynamic gmin stepping must find
+# without the slower fallback
+
+def stepping_fault(text):
+    """What is wrong with the search for the operating points of a run's log, or None."""
+    text = text.lower()
+    if "true gmin stepping" in text:
+        return "needed true gmin stepping"
+    if "dynamic gmin stepping completed" not in text:
+        return "completed no dynamic gmin stepping"
+    return None
+
 
 @pytest.fixture(scope="module")
-def operating_points(sized, tmp_path_factory):
-    bench = (sized.build / "benches" / "conveyor_supply.sp").read_text()
-    runs = [spice.Run(spice.deck(bench, sized.build / "cells", corner.vdd), corner.name, corner.process, corner.temp)
-            for corner in kit.CORNERS]
-    return {run.name: figures.log.read_text() for run, figures in
-            spice.pool(runs, tmp_path_factory.mktemp("operating_point_runs"), WORKERS)}
+def operating_points():
+    """The logs of the conveyor bench at each corner's own supply and of the supply bench at 1.8 V."""
+    return {corner.name: {f"conveyor at {corner.name}": report.bench_run("conveyor", corner.name, ()).log,
+                          f"conveyor_supply at {corner.name}, 1.8 V":
+                              report.bench_run("conveyor_supply", f"{corner.name}_vdd_1.8", ()).log}
+            for corner in kit.CORNERS}
 
 
 @pytest.mark.parametrize("corner", [corner.name for corner in kit.CORNERS])
 def test_operating_point_needs_no_true_gmin_stepping(operating_points, corner):
-    log = operating_points[corner]
-    assert "dynamic gmin stepping completed" in log.lower(), f"no dynamic gmin stepping completed at {corner}"
-    assert "true gmin stepping" not in log.lower(), f"the operating point at {corner} needed true gmin stepping"
+    for run, log in operating_points[corner].items():
+        fault = stepping_fault(log.read_text(errors="replace"))
+        assert fault is None, f"{log}: the sign-off's run of {run} {fault}"
+
+
+@pytest.mark.parametrize("text, fault", [
+    ("Note: Dynamic gmin stepping completed\n", None),
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n",
+     "needed true gmin stepping"),
+    ("Note: Dynamic gmin stepping completed\nNote: Starting true gmin stepping\n", "needed true gmin stepping"),
+    ("Note: Starting source stepping\n", "completed no dynamic gmin stepping"),
+    ("", "completed no dynamic gmin stepping"),
+])
+def test_stepping_fault_of_a_log(text, fault):
+    assert stepping_fault(text) == fault
+
+
+def test_conveyor_run_that_the_sign_off_never_made_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(report.REPORT.read_text())
+    with pytest.raises(report.ReportError, match="the sign-off ran no conveyor bench at tt"):
+        report.bench_run("conveyor", "tt", (), path=path)

@@ -20,34 +20,64 @@ def parts(tmp_path_factory):
     return folder, quad, bench.read_text()
 
 
+# the stand-in's cases of each bench, which share one run of it
+BENCH_CASES = {"xp_worse": {"gp": 0.989, "fn": "70meg", "zgp": 1.011, "os": "1m", "ring": "0.55m", "isup": "200u"},
+               "xn_worse": {"gn": 0.989, "fp": "70meg", "zgn": 1.011, "os": "-1m", "isup": "211u"},
+               "xp_weaker": {"ilp": "20u"},
+               "xn_weaker": {"iln": "20u"}}
+OFFSET_CASES = {"offset_1.0": {"os": "1m"}, "offset_0.5": {"os": "-0.5m"}}
+
+
+def deck(quad, cell, bench):
+    title, _, body = bench.partition("\n")
+    return f"{title}\n.param vdd=1.8\n.include {quad}\n.include {cell}\n{body}"
+
+
 def measure(parts, name, cell_text=None, **values):
     folder, quad, bench = parts
     line = DEFAULTS + "".join(f" {key}={value}" for key, value in values.items())
     cell = folder / f"{name}.spice"
     cell.write_text(cell_text if cell_text is not None else STAND_IN.replace(DEFAULTS, line))
-    title, _, body = bench.partition("\n")
-    deck = f"{title}\n.param vdd=1.8\n.include {quad}\n.include {cell}\n{body}"
-    return spice.run(deck, folder / "runs", name, "tt", temp=27)
+    return spice.run(deck(quad, cell, bench), folder / "runs", name, "tt", temp=27)
 
 
 @pytest.fixture(scope="module")
-def xp_worse(parts):
-    return measure(parts, "xp_worse", gp=0.989, fn="70meg", zgp=1.011, os="1m", ring="0.55m", isup="200u")
+def runs(parts, cases_in_one_run):
+    folder, quad, bench = parts
+    cell = folder / "bench_stand_in.spice"
+    return cases_in_one_run(deck(quad, cell, bench), cell, STAND_IN, BENCH_CASES, folder / "runs", "bench_cases", "tt",
+                            temp=27)
 
 
 @pytest.fixture(scope="module")
-def xn_worse(parts):
-    return measure(parts, "xn_worse", gn=0.989, fp="70meg", zgn=1.011, os="-1m", isup="211u")
+def offset_runs(parts, cases_in_one_run):
+    folder, quad, _ = parts
+    loaded, record = design.load(ROOT / "designs" / "multiplier.toml"), sizing.read(RECORD)
+    bench = render.write("conveyor_offset.sp.j2", render.conveyor_values(loaded, record),
+                         folder / "conveyor_offset.sp")
+    cell = folder / "offset_stand_in.spice"
+    return cases_in_one_run(deck(quad, cell, bench.read_text()), cell, STAND_IN, OFFSET_CASES, folder / "runs",
+                            "offset_cases", "tt", temp=27)
 
 
 @pytest.fixture(scope="module")
-def xp_weaker(parts):
-    return measure(parts, "xp_weaker", ilp="20u")
+def xp_worse(runs):
+    return runs["xp_worse"]
 
 
 @pytest.fixture(scope="module")
-def xn_weaker(parts):
-    return measure(parts, "xn_weaker", iln="20u")
+def xn_worse(runs):
+    return runs["xn_worse"]
+
+
+@pytest.fixture(scope="module")
+def xp_weaker(runs):
+    return runs["xp_weaker"]
+
+
+@pytest.fixture(scope="module")
+def xn_weaker(runs):
+    return runs["xn_weaker"]
 
 
 def test_supply_counts_the_bias_reference(xp_worse, xn_worse):
@@ -88,6 +118,14 @@ def test_sustained_ringing_just_past_the_limit(xp_worse, xn_worse):
     assert xn_worse["ringing_pct"] < 0.01
 
 
+def test_cases_of_one_run_keep_their_own_parameters(runs):
+    # the planted supply of each case is read back with the 10 uA reference, so that no case ran at another's
+    defaults = dict(word.split("=") for word in DEFAULTS.split()[1:])
+    for name, planted in BENCH_CASES.items():
+        isup = float({**defaults, **planted}["isup"].removesuffix("u"))
+        assert runs[name]["supply_ua"] == pytest.approx(isup + 10, abs=0.5), name
+
+
 def test_stage_that_never_runs_short_has_no_peak_figure(parts):
     with pytest.raises(spice.SpiceError, match="drive_high"):
         measure(parts, "unlimited", ilp="10m", iln="10m")
@@ -99,14 +137,7 @@ def test_missing_conveyor_fails(parts):
 
 
 @pytest.mark.parametrize("offset, expected", [("1m", 1.0), ("-0.5m", -0.5)])
-def test_offset_bench_reads_the_x_differential_offset(parts, offset, expected):
-    folder, quad, _ = parts
-    loaded, record = design.load(ROOT / "designs" / "multiplier.toml"), sizing.read(RECORD)
-    bench = render.write("conveyor_offset.sp.j2", render.conveyor_values(loaded, record),
-                         folder / "conveyor_offset.sp")
-    cell = folder / f"offset_{expected}.spice"
-    cell.write_text(STAND_IN.replace(DEFAULTS, DEFAULTS + f" os={offset}"))
-    title, _, body = bench.read_text().partition("\n")
-    deck = f"{title}\n.param vdd=1.8\n.include {quad}\n.include {cell}\n{body}"
-    figures = spice.run(deck, folder / "runs", f"offset_{abs(expected)}", "tt", temp=27)
-    assert figures["offset_mv"] == pytest.approx(expected, abs=0.01)
+def test_offset_bench_reads_the_x_differential_offset(offset_runs, offset, expected):
+    case = f"offset_{abs(expected)}"
+    assert OFFSET_CASES[case] == {"os": offset}
+    assert offset_runs[case]["offset_mv"] == pytest.approx(expected, abs=0.01)

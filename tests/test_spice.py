@@ -40,8 +40,14 @@ print g_us
 """
 
 
-def test_good_deck_at_a_corner_returns_its_figures(tmp_path):
-    figures = spice.run(LVT_HALF, tmp_path, "half", "tt", temp=27)
+@pytest.fixture(scope="module")
+def typical_run(tmp_path_factory):
+    """One run of a deck of the kit's devices at tt, which the tests of a typical run share."""
+    return spice.run(LVT_HALF, tmp_path_factory.mktemp("typical"), "half", "tt", temp=27)
+
+
+def test_good_deck_at_a_corner_returns_its_figures(typical_run):
+    figures = typical_run
     assert set(figures) == {"g_us"}
     assert 50 < figures["g_us"] < 80
     deck = (figures.folder / "half.sp").read_text().splitlines()
@@ -368,9 +374,8 @@ def test_seed_that_is_no_whole_positive_number_raises(tmp_path, seed):
         spice.run(MISMATCH, tmp_path, "shift", "tt_mm", temp=27, seed=seed)
 
 
-def test_typical_corner_gets_no_seed(tmp_path):
-    figures = spice.run(DIVIDER, tmp_path, "divider", "tt")
-    assert "seed" not in (figures.folder / "divider.sp").read_text()
+def test_typical_corner_gets_no_seed(typical_run):
+    assert "seed" not in (typical_run.folder / "half.sp").read_text()
 
 
 def test_pool_runs_every_deck_in_a_folder_of_its_own(tmp_path):

@@ -51,10 +51,11 @@ is pulled down after the ramp only by its replica sink of 4.5 uA, so the block r
 peak-to-peak output from 50 ns after each step to 200 ns, over the output step, the worst of the three.
 
 The measurement was checked in three ways. tests/test_prediction.py fits k and the DC error with numpy to the
-sweep that the dc bench wrote and compares them with the bench's own fit within 0.5 %. tests/test_ac_tune_benches.py
-compares bw_in1 at tt with a hand estimate from the output pole 1/(2 pi R_M2 C), with R_M2 of 5053 Ohm from the
-operating point and the 1 pF, which gives 31.5 MHz and errs high, combined with the pole of the Y node of the
-shifters, 54.5 MHz, which errs low. Together they give 27.3 MHz against 26.2 MHz measured. The doubler and fft
+sweep that the sign-off's dc run at tt wrote and compares them with the bench's own fit within 0.5 %.
+tests/test_ac_tune_benches.py compares the sign-off's bw_in1 at its worst corner (21.38 MHz at ss_hot) with a hand
+estimate from the output pole 1/(2 pi R_M2 C), with R_M2 from an operating point of the ac bench at that corner and
+the 1 pF, which gives 23.20 MHz and errs high, combined with the pole of the Y node of the shifters, which errs low.
+Together they give 21.11 MHz. The doubler and fft
 benches read 119 dB and -170 dB on behavioural stand-ins in tests/cases (an ideal multiplier fed by one sine and
 a linear path), which are test inputs and never part of a signed-off block.
 

@@ -193,9 +193,15 @@ the class-A conveyor, because the pass-through conveyor's Xn follower loses gain
 ("DXCCII conveyor", section "Where the conveyor falls short"), and supplies of 456.5 uA to 461.5 uA at each
 corner's own supply. The locked rows are judged by the sign-off, not here.
 
-The test tests/test_prediction.py sizes the design afresh, runs the same testbenches at tt, and holds k and the
-noise within 25 %, G1, R_M2 and the supply within 10 %, and the dc testbench's own fit within 0.5 % of numpy's. The planted fault beta_factor_two doubles beta1 of M1 alone in the
-k prediction, which a common beta error would not show because it cancels in k, and the test fails on it.
+The test tests/test_prediction.py sizes the design afresh and holds its prediction at tt against the dc and noise
+runs at tt of the sign-off (`signoff run signoff/multiplier.toml`, which `make check` runs before the unit tests):
+k and the noise within 25 %, G1, R_M2 and the supply within 10 %, and the dc testbench's own fit within 0.5 % of
+numpy's fit to its sweep. A sign-off run that is missing, older than the committed benches or cells, or that lacks
+a figure fails the test. The same test runs the dc testbench narrowed to the four corners of the input range, and
+holds the predicted k within 25 % of that run's k, which lies within 2 % of the fit over the whole grid (0.2820 /V
+against 0.2841 /V at tt). The planted fault beta_factor_two doubles beta1 of M1 alone in the k prediction, which a
+common beta error would not show because it cancels in k. The sign-off runs the four-point test on a copy of the
+project with the fault applied, where no sign-off run lies, and the test fails on it.
 
 ## Known limits of the prediction
 
