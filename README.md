@@ -12,11 +12,14 @@ shifters, the triode load and the multiplier that joins them.
 On a fresh machine, two commands do all the set-up:
 
     make          # installs the package, builds the gm/ID tables, sizes designs/multiplier.toml, renders and lays it out
-    make check    # renders every view from source, runs the unit tests and the sign-off, prints the open items
+    make check    # renders every view from source, runs the sign-off and the unit tests, prints the open items
 
 `make` makes the project's own virtual environment in build/venv with the Python that `PYTHON` names (python3 by
 default) and installs the package and its test extra there, never into that Python itself. It then prints the sizing
 table with its predictions and margins and lists what it built under build/. `make check` is what CI runs (.ci/run).
+It runs the sign-off before the unit tests, because several tests compare with the figures and runs of the
+sign-off (build/signoff/multiplier) instead of simulating them again, and fail when that run is missing or
+older than the committed benches and cells. `make test` alone therefore follows `make signoff`.
 `make sim` runs the multiplier's own dc and noise decks at the five locked corners and prints each figure beside the
 prediction of the sizing record.
 
