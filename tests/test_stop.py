@@ -94,6 +94,18 @@ def test_stopped_pool_of_sim_exits_130_and_starts_no_waiting_run(tmp_path, stall
     assert list(folder.iterdir()) == []
 
 
+def test_stopped_sim_command_exits_130_with_one_line_and_leaves_no_run_folder(tmp_path, stalled_ngspice):
+    calls = stalled_ngspice()
+    build = tmp_path / "build"
+    command = [sys.executable, "-m", "gimtriode.cli", "sim", "designs/multiplier.toml", "--corner", "tt,ss",
+               "--build", str(build), "--workers", "2"]
+    code, err, runs = stop(command, calls, 2, tmp_path)
+    assert code == 130
+    assert err == "gimtriode: sim stopped\n"
+    assert sorted(line.split()[0] for line in runs) == ["dc_tt.sp", "noise_tt.sp"]
+    assert list((build / "sim").iterdir()) == []
+
+
 def test_stopped_single_run_exits_130_and_removes_its_run_folder(tmp_path, stalled_ngspice):
     calls = stalled_ngspice()
     deck, folder = tmp_path / "half.sp", tmp_path / "spice"
