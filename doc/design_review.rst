@@ -394,6 +394,7 @@ documents or the messages, or a gap in the tests.
    * - The unit tests' share of CI
      - The unit tests took 613 s of a CI run of 2000 s on two cores, before the extracted benches of the multiplier.
      - medium
-     - A unit test simulates only what no sign-off bench simulates, shares one operating point among its checks, or
-       compares with the figure of the sign-off run.
-     - .ci/run on a clean clone on two cores (UNIT_TEST_TIME).
+     - The unit tests are held within 300 s on two cores. A unit test simulates only what no sign-off bench
+       simulates, shares one run among its checks, or compares with the figure or the run of the sign-off.
+     - .ci/run on a clean clone under ``taskset -c 0,1`` with an empty HOME: the unit tests took 233 s of a
+       1288 s run, the sign-off 826 s.
