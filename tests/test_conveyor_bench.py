@@ -60,60 +60,43 @@ def offset_runs(parts, cases_in_one_run):
                             "offset_cases", "tt", temp=27)
 
 
-@pytest.fixture(scope="module")
-def xp_worse(runs):
-    return runs["xp_worse"]
-
-
-@pytest.fixture(scope="module")
-def xn_worse(runs):
-    return runs["xn_worse"]
-
-
-@pytest.fixture(scope="module")
-def xp_weaker(runs):
-    return runs["xp_weaker"]
-
-
-@pytest.fixture(scope="module")
-def xn_weaker(runs):
-    return runs["xn_weaker"]
-
-
-def test_supply_counts_the_bias_reference(xp_worse, xn_worse):
+def test_supply_counts_the_bias_reference(runs):
+    xp_worse, xn_worse = runs["xp_worse"], runs["xn_worse"]
     assert xp_worse["supply_ua"] == pytest.approx(210, abs=0.5)
     assert xn_worse["supply_ua"] == pytest.approx(221, abs=0.5)
 
 
-def test_offset_keeps_its_sign(xp_worse, xn_worse):
+def test_offset_keeps_its_sign(runs):
+    xp_worse, xn_worse = runs["xp_worse"], runs["xn_worse"]
     assert xp_worse["offset_mv"] == pytest.approx(1.0, abs=0.01)
     assert xn_worse["offset_mv"] == pytest.approx(-1.0, abs=0.01)
 
 
 @pytest.mark.parametrize("run", ["xp_worse", "xn_worse"])
-def test_x_gain_error_just_past_the_limit_is_the_worst_of_both_paths(run, request):
-    assert 1.05 < request.getfixturevalue(run)["xgain_err_pct"] < 1.2
+def test_x_gain_error_just_past_the_limit_is_the_worst_of_both_paths(runs, run):
+    assert 1.05 < runs[run]["xgain_err_pct"] < 1.2
 
 
 @pytest.mark.parametrize("run", ["xp_worse", "xn_worse"])
-def test_z_gain_error_just_past_the_limit_is_the_worst_of_both_paths(run, request):
-    assert request.getfixturevalue(run)["zgain_err_pct"] == pytest.approx(1.1, abs=0.02)
+def test_z_gain_error_just_past_the_limit_is_the_worst_of_both_paths(runs, run):
+    assert runs[run]["zgain_err_pct"] == pytest.approx(1.1, abs=0.02)
 
 
 @pytest.mark.parametrize("run", ["xp_worse", "xn_worse"])
-def test_x_bandwidth_is_the_slower_path(run, request):
-    assert request.getfixturevalue(run)["xbw_mhz"] == pytest.approx(70, rel=0.05)
+def test_x_bandwidth_is_the_slower_path(runs, run):
+    assert runs[run]["xbw_mhz"] == pytest.approx(70, rel=0.05)
 
 
 @pytest.mark.parametrize("run", ["xp_weaker", "xn_weaker"])
-def test_peak_drive_is_the_weaker_side_over_the_m1_peak(run, request):
-    figures = request.getfixturevalue(run)
+def test_peak_drive_is_the_weaker_side_over_the_m1_peak(runs, run):
+    figures = runs[run]
     assert 10 < figures["peak_m1_ua"] < 25
     assert figures["peak_ratio"] == pytest.approx(20 / figures["peak_m1_ua"], rel=0.1)
     assert figures["peak_ratio"] < 1.5
 
 
-def test_sustained_ringing_just_past_the_limit(xp_worse, xn_worse):
+def test_sustained_ringing_just_past_the_limit(runs):
+    xp_worse, xn_worse = runs["xp_worse"], runs["xn_worse"]
     assert xp_worse["ringing_pct"] == pytest.approx(1.1, abs=0.05)
     assert xn_worse["ringing_pct"] < 0.01
 
