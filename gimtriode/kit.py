@@ -44,7 +44,8 @@ class Corner:
 CORNERS = (Corner("tt", "tt", 27, 1.8), Corner("ss_hot", "ss", 85, 1.71), Corner("ff_cold", "ff", -40, 1.89),
            Corner("sf", "sf", 27, 1.8), Corner("fs", "fs", 27, 1.8))
 CROSSINGS = (Corner("ss_cold", "ss", -40, 1.71), Corner("sf_cold", "sf", -40, 1.71),
-             Corner("fs_cold", "fs", -40, 1.71), Corner("ff_hot", "ff", 85, 1.71))
+             Corner("fs_cold", "fs", -40, 1.71), Corner("ff_hot", "ff", 85, 1.71),
+             Corner("sf_low_supply", "sf", 27, 1.71), Corner("sf_hot", "sf", 85, 1.71))
 
 # nominal area capacitance of cap_mim_m3_1 and the growth of each side in the kit's model
 MIM_DENSITY = 2e-15

@@ -70,7 +70,8 @@ def test_unknown_device_names_the_known_ones():
 
 def test_locked_corners_and_crossings():
     assert [corner.name for corner in kit.CORNERS] == ["tt", "ss_hot", "ff_cold", "sf", "fs"]
-    assert [corner.name for corner in kit.CROSSINGS] == ["ss_cold", "sf_cold", "fs_cold", "ff_hot"]
+    assert [corner.name for corner in kit.CROSSINGS] == ["ss_cold", "sf_cold", "fs_cold", "ff_hot", "sf_low_supply",
+                                                         "sf_hot"]
     assert kit.CORNERS[0] == kit.Corner("tt", "tt", 27, 1.8)
     assert kit.CORNERS[1] == kit.Corner("ss_hot", "ss", 85, 1.71)
     assert kit.CORNERS[2] == kit.Corner("ff_cold", "ff", -40, 1.89)
@@ -78,7 +79,7 @@ def test_locked_corners_and_crossings():
         assert corner.process in kit.PROCESSES
         assert corner.temp in (-40, 27, 85)
         assert 1.71 <= corner.vdd <= 1.89
-    assert len({(c.process, c.temp, c.vdd) for c in kit.CORNERS + kit.CROSSINGS}) == 9
+    assert len({(c.process, c.temp, c.vdd) for c in kit.CORNERS + kit.CROSSINGS}) == 11
 
 
 @pytest.mark.parametrize("name, figure", [("nfet_01v8", 3.356e-3), ("nfet_01v8_lvt", 5.456e-3),
