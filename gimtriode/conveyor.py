@@ -1,7 +1,7 @@
 import dataclasses
 import math
 
-from . import devices, kit
+from . import kit
 from .design import DesignError
 from .devices import FINGER_WIDTH, Device, fingered, on_grid
 
@@ -27,7 +27,12 @@ VR_RATIO = 16
 # every device gated by pb shares the bias diode's length and density, long for output resistance and matching
 PMOS_LENGTH = 2.0
 PMOS_GM_ID = 10.0
-TAIL_LENGTH = 8.0
+
+# the pairs' tails have a diode of their own near weak inversion, so that a tail keeps its current with little room
+# under vdd, where the pair on vcm carrying most of its tail at the top of the input range puts its source; there a
+# tail settles to within 1 % of its current at 0.2 V at any length, so a length of 4 um keeps the area down
+TAIL_LENGTH = 4.0
+TAIL_GM_ID = 16.0
 
 # the output device runs in weak inversion at the shortest length, so that its gm is high and its gate low
 OUTPUT_LENGTH = 0.15
@@ -43,7 +48,12 @@ FOLD_GATE_GM_ID = 10.0
 # little, and the area of both comes from the offset target
 PAIR_CURRENT = 5e-6
 PAIR_LENGTH = 1.0
-DIFFERENCE_GM_ID = 10.0
+
+# the difference stage's pairs see the whole input swing, and at the top of the range the device on vcm carries
+# most of its tail, so that the tail's source sits at vcm plus that device's gate-source voltage; the pairs are
+# therefore short and wide, at no less than this gm/ID at balance, and as wide as the offset target's area asks
+DIFFERENCE_LENGTH = 2.0
+DIFFERENCE_GM_ID = 14.0
 MIRROR_CURRENT = 5e-6
 MIRROR_LENGTH = 2.0
 MIRROR_GM_ID = 8.0
@@ -95,22 +105,14 @@ class Conveyor:
 
 
 ROLES = ("reference", "sink", "replica_sink", "vr_sink", "bias_sink", "fold_sink_p", "fold_sink_n", "vr_follower",
-         "bias_diode", "fold_source", "tail", "bias_source", "regulator_tail", "sink_cascode", "replica_cascode",
-         "fold_gate", "replica_gate", "regulator_pair", "regulator_load", "fold_cascode", "mirror_cascode",
-         "mirror", "fold_cascode_diode", "mirror_cascode_diode", "pair",
-         "difference_pair", "output")
+         "bias_diode", "fold_source", "tail", "tail_diode", "bias_source", "regulator_tail", "sink_cascode",
+         "replica_cascode", "fold_gate", "replica_gate", "regulator_pair", "regulator_load", "fold_cascode",
+         "mirror_cascode", "mirror", "fold_cascode_diode", "mirror_cascode_diode", "pair", "difference_pair", "output")
 
 
 def width(table, l, gm_id, current, vds, vsb=0.0):
     """A device of the table's kind at L = l and this gm/ID carrying the current."""
     return fingered(table.device, current / table.at_gm_id(gm_id, l, vds, vsb).id_w, l)
-
-
-def reach(table, gm_id, current, area):
-    device = devices.reach(table, gm_id, current, area, 0.5)
-    if device is None:
-        raise ConveyorError(f"no table length of {table.device} gives {area:.0f} um2 at gm/ID = {gm_id:g} /V")
-    return device
 
 
 def x_pole(sizes, branches, at, bias, role):
@@ -152,7 +154,7 @@ def currents(bias):
 
 def supply(branches):
     """Supply current of one conveyor, ibias included, branch by branch from vdd."""
-    return (branches["reference"] + branches["vr"] + branches["replica"] + 3 * branches["bias"]
+    return (branches["reference"] + branches["vr"] + branches["replica"] + 4 * branches["bias"]
             + 3 * branches["regulator"] + 3 * branches["tail"] + 4 * branches["mirror"] + 2 * branches["fold_source"])
 
 
@@ -197,11 +199,11 @@ def design(targets, bias, at, matching):
                          ("bias_source", "bias"), ("regulator_tail", "regulator")):
         sizes[role] = units("pfet_01v8", finger, count[branch], PMOS_LENGTH)
 
-    # the Xn gain follows the ratio of its two tails, so the tails are long; they take pb's gate voltage at their
-    # own length, and only their ratio to each other matters
-    gate = pfet.at_gm_id(PMOS_GM_ID, PMOS_LENGTH, 0.7).vgs
-    tail = pfet.point(TAIL_LENGTH, gate, 0.3)["id"] / pfet.width
-    sizes["tail"] = fingered("pfet_01v8", branches["tail"] / tail, TAIL_LENGTH)
+    # the tails and their diode, in unit fingers; the Xn gain follows the ratio of the two tails of its difference
+    # stage
+    finger = on_grid(unit / pfet.at_gm_id(TAIL_GM_ID, TAIL_LENGTH, 0.3).id_w)
+    sizes["tail"] = units("pfet_01v8", finger, count["tail"], TAIL_LENGTH)
+    sizes["tail_diode"] = units("pfet_01v8", finger, count["bias"], TAIL_LENGTH)
 
     # the sink cascodes and the fold's common-gate devices, with their replicas in the bias branch
     finger = on_grid(unit / nfet.at_gm_id(CASCODE_GM_ID, CASCODE_LENGTH, 0.2, 0.1).id_w)
@@ -223,11 +225,12 @@ def design(targets, bias, at, matching):
     sizes["mirror_cascode_diode"] = diode(pfet, sizes["mirror_cascode"], branches["mirror"], branches["bias"])
 
     # pairs from the offset target, three of them: one in the Xp follower and two in the Xn difference stage,
-    # whose pairs see the whole input swing and so sit nearer strong inversion
+    # whose pairs are no narrower than DIFFERENCE_GM_ID allows
     spread = math.sqrt(PAIR_SHARE * targets.offset ** 2 / 3 / 2)
     area = (matching("pfet_01v8") / spread) ** 2
     sizes["pair"] = fingered("pfet_01v8", area / PAIR_LENGTH, PAIR_LENGTH)
-    sizes["difference_pair"] = reach(pfet, DIFFERENCE_GM_ID, branches["pair"], area)
+    narrowest = branches["pair"] / pfet.at_gm_id(DIFFERENCE_GM_ID, DIFFERENCE_LENGTH, 0.5).id_w
+    sizes["difference_pair"] = fingered("pfet_01v8", max(narrowest, area / DIFFERENCE_LENGTH), DIFFERENCE_LENGTH)
 
     # the output device, and each follower's compensation from its pair's gm and a crossover that keeps clear of
     # the X node's pole

@@ -397,14 +397,44 @@ def corner_figures(design, at, devices, vref, current, conveyor, matching, midpo
 
 
 def input_range(at, follower, vcm, gain):
-    """Room left under vdd for the PMOS input device and its tail at the top of the input range at Y."""
+    """Room left under vdd for a follower's tail at the top of the input range, less the tail's 2 ID/gm.
+
+    The Xp pair follows Y, so its tail's source sits a gate-source voltage of a device at half the tail above the
+    top of the range. Each pair of the Xn difference stage sees the whole swing against vcm, so there the device on
+    vcm carries the larger share of the tail and sets the source."""
     pair = follower.inputs
-    vsg = conveyor_model.device_point(pair, at, vds=1.0)["vgs"]
-    tail = 0.0
+    if follower.name == "xp":
+        source = vcm + gain * SWING + conveyor_model.device_point(pair, at, vds=1.0)["vgs"]
+    else:
+        source = vcm + larger_share(at[pair.size.device], pair.size, 2 * pair.current, gain * SWING)["vgs"]
+    room = at.corner.vdd - source
     for branch in follower.tail:
         point = conveyor_model.device_point(branch, at, vds=0.2)
-        tail += 2 * point["id"] / point["gm"]
-    return at.corner.vdd - (vcm + gain * SWING) - vsg - tail
+        room -= 2 * point["id"] / point["gm"]
+    return room
+
+
+def larger_share(table, size, tail, difference, vds=1.0):
+    """The device of a pair carrying the larger share of its tail when the gates differ by difference."""
+    if isinstance(difference, bool) or not isinstance(difference, (int, float)) or not 0 <= difference < math.inf:
+        raise SizingError(f"the difference of the gates must be a finite number of volts, not below zero, got "
+                          f"{difference!r}")
+
+    def pair(current):
+        high = table.at_current(size.l, size.w, current, vds)
+        low = table.at_current(size.l, size.w, tail - current, vds)
+        return high, high["vgs"] - low["vgs"]
+
+    # the share rises with the difference of the gates; the least share searched is a thousandth of the tail
+    lower, upper = tail / 2, tail * (1 - 1e-3)
+    point, reached = pair(upper)
+    if reached < difference:
+        return point
+    for _ in range(60):
+        middle = (lower + upper) / 2
+        point, reached = pair(middle)
+        lower, upper = (middle, upper) if reached < difference else (lower, middle)
+    return pair(upper)[0]
 
 
 def budgets(predictions):

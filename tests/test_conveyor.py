@@ -26,7 +26,9 @@ let points = length(v(xp))
 let gain_p = (v(xp)[2] - v(xp)[0]) / (v(y)[2] - v(y)[0])
 let zgain_p = (i(vzp)[2] - i(vzp)[0]) / (i(vsxp)[2] - i(vsxp)[0])
 let zgain_n = (i(vzn)[2] - i(vzn)[0]) / (i(vsxn)[2] - i(vsxn)[0])
-print points gain_p zgain_p zgain_n
+let source_n0 = v(xdut.tn0)[1]
+let source_p = v(xdut.tp)[1]
+print points gain_p zgain_p zgain_n source_n0 source_p
 .endc
 .end
 """
@@ -163,6 +165,105 @@ def test_compensation_by_hand(sized, role, level, planted):
     drawn = conveyor.mim(sized.record.levels[level])
     assert within(hand, drawn, 0.05) == (planted == 1.0), \
         f"compensation {hand * 1e15:.0f} fF by hand ({planted:g} x), {drawn * 1e15:.0f} fF drawn"
+
+
+@pytest.mark.parametrize("planted", [1.0, 2.0, 0.5])
+@pytest.mark.parametrize("role, branch", [("tail", "tail"), ("tail_diode", "bias")])
+def test_tail_width_by_hand(sized, role, branch, planted):
+    unit = sized.design.target.ibias / conveyor.UNITS
+    density = sized.typical["pfet_01v8"].at_gm_id(conveyor.TAIL_GM_ID, conveyor.TAIL_LENGTH, 0.3).id_w
+    hand = planted * conveyor.counts(sized.bias)[branch] * unit / density
+    drawn = sized.procedure.sizes[role]
+    assert drawn.l == conveyor.TAIL_LENGTH
+    assert within(hand, drawn.w, 0.02) == (planted == 1.0), \
+        f"{role} W {hand:.2f} um by hand ({planted:g} x), {drawn.w:.2f} um sized"
+
+
+@pytest.mark.parametrize("planted", [1.0, 2.0, 0.5])
+def test_difference_pair_width_by_hand(sized, planted):
+    """The wider of the width at DIFFERENCE_GM_ID and the width of the offset target's area at DIFFERENCE_LENGTH."""
+    pfet, offset = sized.typical["pfet_01v8"], sized.design.conveyor.offset
+    current = sized.procedure.currents["pair"]
+    narrowest = current / pfet.at_gm_id(conveyor.DIFFERENCE_GM_ID, conveyor.DIFFERENCE_LENGTH, 0.5).id_w
+    area = (kit.find(sized.design.kit).matching("pfet_01v8") / math.sqrt(conveyor.PAIR_SHARE * offset ** 2 / 6)) ** 2
+    hand = planted * max(narrowest, area / conveyor.DIFFERENCE_LENGTH)
+    drawn = sized.procedure.sizes["difference_pair"]
+    assert drawn.l == conveyor.DIFFERENCE_LENGTH
+    assert within(hand, drawn.w, 0.02) == (planted == 1.0), \
+        f"difference pair W {hand:.2f} um by hand ({planted:g} x), {drawn.w:.2f} um sized"
+    point = pfet.at_current(drawn.l, drawn.w, current, 0.5)
+    assert point["gm"] / current >= conveyor.DIFFERENCE_GM_ID * 0.99, f"gm/ID {point['gm'] / current:.2f} /V"
+
+
+# the input range: the pair device that carries the larger share of its tail, and the room left under vdd
+
+def share(sized, difference):
+    pair = sized.procedure.sizes["difference_pair"]
+    tail = 2 * sized.procedure.currents["pair"]
+    return pair, tail, sizing.larger_share(sized.typical["pfet_01v8"], pair, tail, difference)
+
+
+def test_larger_share_at_equal_gates_is_half_the_tail(sized):
+    _, tail, point = share(sized, 0.0)
+    assert point["id"] == pytest.approx(tail / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("difference", [0.05, 0.15])
+def test_larger_share_keeps_the_gates_apart_by_the_difference(sized, difference):
+    pair, tail, point = share(sized, difference)
+    other = sized.typical["pfet_01v8"].at_current(pair.l, pair.w, tail - point["id"], 1.0)
+    assert tail / 2 < point["id"] < tail
+    assert point["vgs"] - other["vgs"] == pytest.approx(difference, abs=1e-5)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.15), (0.15, 0.05)])
+def test_larger_share_follows_the_difference_in_both_orders(sized, first, second):
+    shares = {difference: share(sized, difference)[2]["id"] for difference in (first, second)}
+    assert shares[0.15] > shares[0.05], shares
+
+
+def test_larger_share_past_the_search_takes_nearly_the_whole_tail(sized):
+    _, tail, point = share(sized, 1.0)
+    assert point["id"] == pytest.approx(tail * (1 - 1e-3), rel=1e-9)
+
+
+@pytest.mark.parametrize("difference", [-0.01, math.nan, math.inf, "0.15"])
+def test_larger_share_refuses_a_garbled_difference(sized, difference):
+    with pytest.raises(sizing.SizingError, match="difference of the gates"):
+        share(sized, difference)
+
+
+@pytest.mark.parametrize("rooms", [{"xp": 0.03, "xn": 0.07}, {"xp": 0.07, "xn": 0.03}])
+def test_input_range_is_the_least_of_the_two_followers_in_both_orders(sized, monkeypatch, rooms):
+    monkeypatch.setattr(sizing, "input_range", lambda at, follower, vcm, gain: rooms[follower.name])
+    levels, current = sized.exact.levels, sizing.SHIFTER_SHARE / sizing.SHIFTER_COUNT
+    figures = sizing.corner_figures(sized.design, sized.typical, sized.exact.devices, levels["vref"], current,
+                                    sized.procedure, kit.find(sized.design.kit).matching,
+                                    levels["midpoint_shifters"])
+    assert figures["margins"]["input_range"] == 0.03
+
+
+def source_by_hand(sized, role, planted=1.0):
+    """A tail's source at Y = VCM + 0.15 V in the conveyor bench at tt: the Xp pair at half its tail above Y, the
+    difference pair on vcm at its larger share above vcm."""
+    values = render.conveyor_values(sized.design, sized.record)
+    vcm, top = float(values["vcm"]), float(values["y_max"])
+    pfet, pair = sized.typical["pfet_01v8"], sized.procedure.sizes[role]
+    current = planted * sized.procedure.currents["pair"]
+    if role == "pair":
+        return top + pfet.at_current(pair.l, pair.w, current, 1.0)["vgs"]
+    return vcm + sizing.larger_share(pfet, pair, 2 * current, top - vcm)["vgs"]
+
+
+# the tables read both sources 13 mV low at tt; twice or half the pair current moves them by 40 mV to 65 mV, and a
+# source taken from Y in place of vcm by 150 mV
+@pytest.mark.parametrize("planted", [1.0, 2.0, 0.5])
+@pytest.mark.parametrize("role, node", [("pair", "source_p"), ("difference_pair", "source_n0")])
+def test_tail_source_at_the_top_against_ngspice_at_tt(sized, sweeps, role, node, planted):
+    hand, found = source_by_hand(sized, role, planted), sweeps["typical_top"][node]
+    print(f"{node} {found:.4f} V in ngspice at tt, {hand:.4f} V by hand ({planted:g} x the pair current)")
+    assert (abs(hand - found) <= 0.020) == (planted == 1.0), \
+        f"{node} {found:.4f} V in ngspice at tt, {hand:.4f} V by hand ({planted:g} x the pair current)"
 
 
 # the predicted offset against the sign-off's mismatch samples
@@ -321,22 +422,24 @@ def test_size_prints_the_gate_drive_at_ss_cold(sized):
 
 @pytest.fixture(scope="module")
 def sweeps(sized, tmp_path_factory):
-    """The conveyor bench's circuit swept about the top of the Y range at ss_cold and the bottom at ss_hot."""
+    """The conveyor bench's circuit swept about the top of the Y range at ss_cold and tt and the bottom at ss_hot."""
     values = render.conveyor_values(sized.design, sized.record)
     bench = (sized.build / "benches" / "conveyor.sp").read_text()
     circuit = bench[:bench.index("\n.control") + 1]
     step = 0.005
     runs = []
-    for name, level, temp in (("top", float(values["y_max"]), -40), ("bottom", float(values["y_min"]), 85)):
+    for name, level, process, temp, vdd in (("top", float(values["y_max"]), "ss", -40, 1.71),
+                                            ("bottom", float(values["y_min"]), "ss", 85, 1.71),
+                                            ("typical_top", float(values["y_max"]), "tt", 27, 1.8)):
         control = SWEEP.format(low=f"{level - step:.6g}", high=f"{level + step:.6g}", step=step)
-        runs.append(spice.Run(spice.deck(circuit + control, sized.build / "cells", 1.71), name, "ss", temp))
+        runs.append(spice.Run(spice.deck(circuit + control, sized.build / "cells", vdd), name, process, temp))
     found = {run.name: figures for run, figures in spice.pool(runs, tmp_path_factory.mktemp("sweep_runs"), WORKERS)}
     assert all(figures["points"] == 3 for figures in found.values()), found
     return found
 
 
-@pytest.mark.xfail(strict=True, reason="Xp follows Y with a gain of 0.967 at Y = VCM + 0.15 V at ss, -40 C, 1.71 V, "
-                                       "3.3 % short, while the predicted gate drive at ss_cold is +152 mV")
+@pytest.mark.xfail(strict=True, reason="Xp follows Y with a gain of 0.982 at Y = VCM + 0.15 V at ss, -40 C, 1.71 V, "
+                                       "1.8 % short, while the predicted gate drive at ss_cold is +152 mV")
 def test_xp_follows_y_at_the_top_at_ss_cold(sized, sweeps):
     margin = sized.exact.margins["ss_cold"]["gate_drive"]
     assert margin > 0, (f"the predicted gate drive at ss_cold is {margin * 1e3:.0f} mV, not positive, so Xp is not "

@@ -151,10 +151,11 @@ def test_committed_design_sizes_to_the_committed_record(tmp_path, capsys, monkey
     out, err = capsys.readouterr()
     assert err == ""
     assert out.startswith("design specs/copy.toml\n")
-    assert out.splitlines()[1:4] == [
-        "predicted miss of bandwidth_in1: 18.74 MHz at ss_hot, where the row asks for at least 20 MHz",
-        "predicted miss of feedthrough_in2: 0.02734 at tt, where the row asks for at most 0.01778",
-        "", ] and out.splitlines()[4] == "devices (W whole, um)"
+    assert out.splitlines()[1:5] == [
+        "predicted miss of bandwidth_in1: 19.59 MHz at ss_hot, where the row asks for at least 20 MHz",
+        "predicted miss of feedthrough_in1: 0.01932 at tt, where the row asks for at most 0.01778",
+        "predicted miss of feedthrough_in2: 0.02444 at tt, where the row asks for at most 0.01778",
+        "", ] and out.splitlines()[5] == "devices (W whole, um)"
     assert out.endswith("wrote specs/copy.sizes.toml\n")
     assert sorted(path.name for path in (tmp_path / "specs").iterdir()) == ["copy.sizes.toml", "copy.toml"]
 
@@ -205,7 +206,7 @@ def test_predicted_miss_is_printed_first_and_written(tmp_path, capsys):
     out, err = capsys.readouterr()
     lines = out.splitlines()
     assert lines[0] == f"design {spec}"
-    assert re.fullmatch(r"predicted miss of supply_current: 530 uA at tt, where the row asks for at most "
+    assert re.fullmatch(r"predicted miss of supply_current: 535 uA at tt, where the row asks for at most "
                         r"500 uA", lines[1]), lines[1]
     assert err == ""
     record = sizing.read(spec.with_name("multiplier.sizes.toml"))
