@@ -4,7 +4,8 @@ Review table
 Every finding of "Design review of the architecture", every case of the second review of the plan and every case of
 the third review of the tool is entered here once. Rows 1 to 31 carry the finding numbers of "Design review of the
 architecture": rows 1 to 15 came from the architecture, rows 16 to 26 from simulating the schematic as built and
-from the changed plan, and rows 27 to 31 from the review of the plan for the Xn stage and the signal path. The row
+from the changed plan, rows 27 to 31 from the review of the plan for the Xn stage and the signal path, and the row
+after row 31 from a run of the dc bench at sf and 1.71 V at 27 C and 85 C. The row
 after row 15 came from the sign-off's run time on two cores, and the four rows after it are the cases of the second
 review, which came from a second reading of the architecture and the specification. The last rows are the cases of
 the third review of the tool, which ran .ci/run on a clean clone on two cores and tried the commands with bad inputs
@@ -40,14 +41,14 @@ documents or the messages, or a gap in the tests.
        mid-supply. ``gimtriode size`` checks the PMOS input range beside conditions (11) and (12).
      - conveyor_xgain at Y = VCM and VCM +/- 0.15 V, missed at every locked corner by the Xn follower ("DXCCII
        conveyor", section "Where the conveyor falls short"), open as multiplier:spec:conveyor_xgain/schematic.
-       The input range keeps less than its 100 mV spare ("Sizing", section "Margins"). The crossings stand open
-       as gimtriode:study:crossings.
+       The input range keeps its 100 mV spare at every locked corner ("Sizing", section "Margins"). The crossings
+       stand open as gimtriode:study:crossings.
    * - 3
      - A common-source X stage leaves R_M1 at X, so M1 of 50 um2 or more puts the X pole near 36 MHz.
      - high
      - The X stage drives X inside the follower loop, and the X impedance is budgeted closed-loop (row "The X
        stage cannot be repeated to Z as planned").
-     - conveyor_xbw at every locked corner, missed at every corner, 31.6 MHz at ss_hot ("DXCCII conveyor",
+     - conveyor_xbw at every locked corner, missed at every corner, 36.8 MHz at ss_hot ("DXCCII conveyor",
        section "Attempts"), open as multiplier:spec:conveyor_xbw/schematic. The locked row stands open as
        multiplier:spec:bandwidth_in1.
    * - 4
@@ -104,7 +105,7 @@ documents or the messages, or a gap in the tests.
      - The load midpoint vo is driven by a fourth matched shifter from vref. The benches built so far find their
        operating point without nodesets.
      - multiplier_startup, a row of the project's own: after a supply ramp, vcm, vo and both outputs reach the
-       operating point of .op within 0.016 mV at every locked corner on the schematic ("Fully balanced
+       operating point of .op within 0.027 mV at every locked corner on the schematic ("Fully balanced
        multiplier", section "Sign-off figures"). Every multiplier bench and the mismatch bench over 40 samples
        find their operating point without nodesets.
    * - 11
@@ -113,8 +114,8 @@ documents or the messages, or a gap in the tests.
      - high
      - Each Z current is the X output device's own drain current, folded into Z, in the pass-through conveyor
        ("DXCCII conveyor", section "Circuit").
-     - conveyor_zmatch, a row of the project's own, met at 0.0016 % sigma over 40 samples. feedthrough_in1 on the
-       multiplier's schematic fell from 0.23 to 0.0356 at mean plus 3 sigma and is still missed, now led by the Xn
+     - conveyor_zmatch, a row of the project's own, met at 0.0015 % sigma over 40 samples. feedthrough_in1 on the
+       multiplier's schematic fell from 0.23 to 0.0264 at mean plus 3 sigma and is still missed, now led by the Xn
        gain ("DXCCII conveyor", section "Mismatch"), open as multiplier:spec:feedthrough_in1/schematic.
    * - 12
      - X offsets of 11.3 mV and 10.1 mV sigma and a shifter difference of 1.2 mV gave an in2 feedthrough of 0.088
@@ -123,9 +124,9 @@ documents or the messages, or a gap in the tests.
      - The budget names ya - yb beside osA - osB, and the sizing sets the shifter areas from the kit's mismatch.
        The conveyor's design procedure sets the pair areas from its offset target, with long fold sinks and one
        tail a pair of the difference stage.
-     - conveyor_offset, missed at 3.45 mV sigma against 3.70 mV predicted (tests/test_conveyor.py holds the
+     - conveyor_offset, missed at 3.52 mV sigma against 3.28 mV predicted (tests/test_conveyor.py holds the
        sign-off's sigma within 30 % of the prediction), open as multiplier:spec:conveyor_offset/schematic with its attempts ("DXCCII conveyor",
-       section "Attempts"). feedthrough_in2 on the multiplier's schematic fell from 0.088 to 0.0355 and is still
+       section "Attempts"). feedthrough_in2 on the multiplier's schematic fell from 0.088 to 0.0213 and is still
        missed, open as multiplier:spec:feedthrough_in2/schematic.
    * - 13
      - The pass-through conveyor has fixed sinks and a fixed fold source, so at k = 1 /V four X paths idle at
@@ -142,7 +143,7 @@ documents or the messages, or a gap in the tests.
      - high
      - The midpoint is driven by repeated shifters, as many as carry six times the computed Z bias error of four
        Z outputs with a 1 % systematic part (three for the design file), so that they sink and source it.
-     - multiplier_out_cm, a row of the project's own, met on the schematic at 23.6 mV at mean plus 3 sigma of 40
+     - multiplier_out_cm, a row of the project's own, met on the schematic at 26.1 mV at mean plus 3 sigma of 40
        samples, and a test in tests/test_conveyor.py that injects the computed error into both outputs.
        multiplier_startup is met at every locked corner (row 10).
    * - 15
@@ -152,9 +153,8 @@ documents or the messages, or a gap in the tests.
      - The output device of the pass-through conveyor is nfet_01v8_lvt, and its design procedure checks the gate
        drive at ss, -40 C and 1.71 V.
      - ``gimtriode size`` prints the gate-drive margin at every corner and crossing (152 mV at ss, -40 C, 1.71 V),
-       and tests/test_conveyor.py runs the conveyor there at Y = VCM + 0.15 V. That run misses by 3.3 %, from the
-       Xp tail's headroom rather than the gate drive, and stays in as a listed miss. The crossings stand open as
-       gimtriode:study:crossings.
+       and tests/test_conveyor.py runs the conveyor there at Y = VCM + 0.15 V. That run misses by 1.8 % and stays
+       in as a listed miss. The crossings stand open as gimtriode:study:crossings.
    * - The replica loop's regulator on pb
      - With the regulators' tails on pb, the replica branch's regulator draws its tail current from the loop
        that it regulates. The conveyor's operating point then needed true gmin stepping at every locked corner,
@@ -179,9 +179,9 @@ documents or the messages, or a gap in the tests.
        whether or not the loops are stable.
      - high
      - The conveyor and the multiplier each get a step bench at every corner that fails on sustained ringing.
-     - conveyor_settle, missed at 1.7 % to 2.9 % by the pass-through conveyor ("DXCCII conveyor", section
+     - conveyor_settle, missed at 1.1 % to 1.6 % by the pass-through conveyor ("DXCCII conveyor", section
        "Attempts"), open as multiplier:spec:conveyor_settle/schematic; it caught the oscillating attempts.
-       multiplier_settle on the multiplier's step bench is missed at 18.7 % to 39.1 %, open as
+       multiplier_settle on the multiplier's step bench is missed at 7.68 % to 11.1 %, open as
        multiplier:spec:multiplier_settle/schematic.
    * - The crossing run cannot show the headroom failure
      - The shortest bench of the multiplier is .noise at zero input, where Y sits at VCM, but the input range
@@ -191,9 +191,9 @@ documents or the messages, or a gap in the tests.
      - medium
      - The crossing runs use the dc bench over its full input grid, with fs and sf at -40 C and 1.71 V added.
      - The dc bench was run over its full grid at the crossings ("Fully balanced multiplier", section
-       "Crossings"). The DC error came to 26.2 % at ss and 146 % at sf, both at -40 C and 1.71 V, and the
-       crossings stand open as gimtriode:study:crossings. ``gimtriode size`` prints the input range at these
-       crossings ("Sizing", section "Margins").
+       "Crossings"). The DC error misses at sf (15.9 %) and fs (3.48 %), both at -40 C and 1.71 V, which stand
+       open as gimtriode:study:crossings. ``gimtriode size`` prints the input range at these crossings ("Sizing",
+       section "Margins").
    * - The X stage cannot be repeated to Z as planned
      - A source follower repeated by its gate voltage puts its source on Z, so Izp no longer follows Ixp, and a
        complementary follower cannot be biased at X near 0.35 V.
@@ -226,9 +226,11 @@ documents or the messages, or a gap in the tests.
        DC error is 26 % (ss) and 146 % (sf).
      - medium
      - The plan weighs three routes for the Xn stage with their costs (rows 23 and 24), and the crossings stay a
-       study with their margins printed.
-     - ``gimtriode size`` prints the input range at every crossing ("Sizing", section "Margins"). The crossings
-       table stands open as gimtriode:study:crossings ("Fully balanced multiplier", section "Crossings").
+       study with their margins printed. The Xn pairs are short and wide and their tails mirror a diode of their
+       own near weak inversion (row "sf at 1.71 V").
+     - ``gimtriode size`` prints the input range at every crossing ("Sizing", section "Margins"). The DC error
+       is 1.18 % at ss and 15.9 % at sf, both at -40 C and 1.71 V; the crossings stand open as
+       gimtriode:study:crossings ("Fully balanced multiplier", section "Crossings").
    * - 19
      - With behavioural conveyors the DC error is 2.99 % at tt and 3.35 % at fs, and 0.65 % with ideal shifters
        too, because the shifted common mode of in1p and in1n moves with in1,d squared.
@@ -327,6 +329,11 @@ documents or the messages, or a gap in the tests.
      - medium
      - The signal-path sizing runs the crossings table again with peaking, settling and region margins.
      - Not built yet. The crossings stand open as gimtriode:study:crossings.
+   * - sf at 1.71 V
+     - DC error 44.4 % and 16.4 % at sf, 1.71 V (27 C, 85 C); Xn tails in triode.
+     - high
+     - Tails on their own diode near weak inversion; short, wide Xn pairs.
+     - Crossing study: 1.98 %, 1.42 %.
    * - A stale sizing record is used
      - After ``gimtriode size``, k in the specification was changed from 0.28 to 0.20, and ``gimtriode netlist``
        wrote benches at 0.28 with exit 0.

@@ -124,7 +124,7 @@ another folder. Every command prints the design that it worked on and the folder
 |---|---|---|
 | condition_11 | VC1 - 0.15 V - (VCM + 0.15 V + VTn), VTn of M1 at the drain end (body on vss) | 100 mV at every locked corner, else refused |
 | condition_12 | VC2 - (VCM + k x 0.045 V2 + VTn), VTn of M2 at the drain end | 100 mV at every locked corner, else refused |
-| input_range | vdd - (VCM + gs x 0.15 V) - Vsg of the PMOS input device - 2 ID/gm of each tail device | printed, with the corners short of 100 mV |
+| input_range | vdd less each follower's tail source less 2 ID/gm of its tail, the least of the two followers; the Xp tail's source at VCM + gs x 0.15 V plus Vsg of a pair device at half the tail, each difference pair's tail's source at VCM plus Vsg of its device on vcm at the larger share of the tail, for gates gs x 0.15 V apart | printed, with the corners short of 100 mV |
 | shifter_sink | VCM - gs x 0.15 V - 2 ID/gm of the shifter's sink | printed, with the corners where it is negative |
 | gate_drive | top of the conveyor's first-stage output less the output device's gate at Y = VCM + 0.15 V, carrying its idle current and the M1 peak | printed, with the corners where it is negative |
 
@@ -138,19 +138,23 @@ The record holds each margin at the locked corners and at the crossings. The tab
 
 | Corner | condition_11 | condition_12 | input_range | shifter_sink | gate_drive |
 |---|---|---|---|---|---|
-| tt | 0.2668 | 0.3814 | -0.06697 | 0.05598 | 0.2124 |
-| ss_hot | 0.2801 | 0.3909 | -0.1251 | 0.04366 | 0.0382 |
-| ff_cold | 0.2521 | 0.3691 | -0.005494 | 0.06411 | 0.4031 |
-| sf | 0.2659 | 0.3846 | -0.1309 | 0.07916 | 0.2519 |
-| fs | 0.2677 | 0.3785 | -0.002782 | 0.03237 | 0.1728 |
-| ss_cold (ss, -40 C, 1.71 V) | 0.2567 | 0.3689 | -0.1746 | 0.02712 | 0.1516 |
-| sf_cold (sf, -40 C, 1.71 V) | 0.2536 | 0.3721 | -0.2433 | 0.06913 | 0.2244 |
-| fs_cold (fs, -40 C, 1.71 V) | 0.2565 | 0.3673 | -0.1156 | 0.02129 | 0.1452 |
-| ff_hot (ff, 85 C, 1.71 V) | 0.2779 | 0.394 | -0.1323 | 0.07972 | 0.1107 |
+| tt | 0.2668 | 0.3814 | 0.1828 | 0.05598 | 0.2124 |
+| ss_hot | 0.2801 | 0.3909 | 0.1459 | 0.04366 | 0.0382 |
+| ff_cold | 0.2521 | 0.3691 | 0.2131 | 0.06411 | 0.4031 |
+| sf | 0.2659 | 0.3846 | 0.1164 | 0.07916 | 0.2519 |
+| fs | 0.2677 | 0.3785 | 0.2525 | 0.03237 | 0.1728 |
+| ss_cold (ss, -40 C, 1.71 V) | 0.2567 | 0.3689 | 0.04288 | 0.02712 | 0.1516 |
+| sf_cold (sf, -40 C, 1.71 V) | 0.2536 | 0.3721 | -0.02987 | 0.06913 | 0.2244 |
+| fs_cold (fs, -40 C, 1.71 V) | 0.2565 | 0.3673 | 0.1071 | 0.02129 | 0.1452 |
+| ff_hot (ff, 85 C, 1.71 V) | 0.2779 | 0.394 | 0.1369 | 0.07972 | 0.1107 |
+| sf_low_supply (sf, 27 C, 1.71 V) | 0.2664 | 0.3852 | 0.02685 | 0.07871 | 0.1625 |
+| sf_hot (sf, 85 C, 1.71 V) | 0.2785 | 0.3963 | 0.07696 | 0.08493 | 0.1109 |
 
-Conditions (11) and (12) keep more than 100 mV at every corner. The input range keeps less than its 100 mV spare at
-every locked corner and is negative at every corner, because the difference pairs of the conveyor's Xn follower
-sit near strong inversion. The shifter sink and the gate drive keep a positive margin everywhere.
+Conditions (11) and (12) keep more than 100 mV at every corner. The input range keeps its 100 mV spare at every
+locked corner and is least at sf, and it is negative at sf, -40 C, 1.71 V, where the multiplier misses its DC error
+row ("Fully balanced multiplier", section "Crossings"). tests/test_conveyor.py holds both tail sources of the
+input range within 20 mV of an operating point of the conveyor bench at tt at Y = VCM + 0.15 V; the tables read
+them 13 mV low. The shifter sink and the gate drive keep a positive margin everywhere.
 
 ## Predictions
 
@@ -181,36 +185,35 @@ over the prediction, with the miss of the prediction.
 
 | Figure | tt | ff_cold | ss_hot | sf | fs |
 |---|---|---|---|---|---|
-| k (1/V) | 0.2841 / 0.3007 (+5.9 %) | 0.2915 / 0.3119 (+7.0 %) | 0.2739 / 0.2888 (+5.5 %) | 0.2847 / 0.3018 (+6.0 %) | 0.2836 / 0.2995 (+5.6 %) |
-| noise at 1 MHz (nV/rtHz) | 56.4 / 63.4 (+12.4 %) | 40.4 / 44.7 (+10.7 %) | 72.6 / 82.9 (+14.2 %) | 55.2 / 62.6 (+13.3 %) | 57.8 / 64.3 (+11.3 %) |
-| supply (uA) | 459.7 / 490.0 (+6.6 %) | 456.5 / 490.0 (+7.3 %) | 461.5 / 490.0 (+6.2 %) | 460.2 / 490.0 (+6.5 %) | 459.2 / 490.0 (+6.7 %) |
-| G1 (uS) | 43.62 / 46.10 (+5.7 %) | 67.25 / 71.45 (+6.2 %) | 31.99 / 33.85 (+5.8 %) | 44.09 / 46.54 (+5.6 %) | 43.13 / 45.65 (+5.9 %) |
+| k (1/V) | 0.2852 / 0.3007 (+5.4 %) | 0.2928 / 0.3119 (+6.5 %) | 0.2749 / 0.2888 (+5.1 %) | 0.2854 / 0.3018 (+5.7 %) | 0.2851 / 0.2995 (+5.1 %) |
+| noise at 1 MHz (nV/rtHz) | 49.4 / 59.9 (+21.0 %) | 33.5 / 41.0 (+22.2 %) | 65.9 / 79.5 (+20.6 %) | 48.8 / 59.0 (+20.8 %) | 50.1 / 60.7 (+21.2 %) |
+| supply (uA) | 464.9 / 495.0 (+6.5 %) | 461.7 / 495.0 (+7.2 %) | 466.6 / 495.0 (+6.1 %) | 465.3 / 495.0 (+6.4 %) | 464.4 / 495.0 (+6.6 %) |
+| G1 (uS) | 43.58 / 46.10 (+5.8 %) | 67.22 / 71.45 (+6.3 %) | 31.96 / 33.85 (+5.9 %) | 44.07 / 46.54 (+5.6 %) | 43.08 / 45.65 (+6.0 %) |
 | R_M2 (Ohm) | 5053 / 5006 (-0.9 %) | 3285 / 3311 (+0.8 %) | 6859 / 6724 (-2.0 %) | 4953 / 4919 (-0.7 %) | 5160 / 5096 (-1.2 %) |
 | VCM (V) | 0.3528 / 0.3498 (-0.8 %) | 0.3335 / 0.3324 (-0.3 %) | 0.3636 / 0.3590 (-1.3 %) | 0.3758 / 0.3730 (-0.8 %) | 0.3297 / 0.3264 (-1.0 %) |
 
-The same run gave a DC error of 2.46 % to 5.58 % (3.49 % at tt, 5.58 % at fs), larger than the 2.53 % to 3.28 % of
-the class-A conveyor, because the pass-through conveyor's Xn follower loses gain at the ends of the input range
-("DXCCII conveyor", section "Where the conveyor falls short"), and supplies of 456.5 uA to 461.5 uA at each
-corner's own supply. The locked rows are judged by the sign-off, not here.
+The same run gave a DC error of 1.99 % to 3.34 % (2.72 % at tt, 3.34 % at fs), and supplies of 461.7 uA to
+466.6 uA at each corner's own supply. The locked rows are judged by the sign-off, not here.
 
 The test tests/test_prediction.py sizes the design afresh and holds its prediction at tt against the dc and noise
 runs at tt of the sign-off (`signoff run signoff/multiplier.toml`, which `make check` runs before the unit tests):
 k and the noise within 25 %, G1, R_M2 and the supply within 10 %, and the dc testbench's own fit within 0.5 % of
 numpy's fit to its sweep. A sign-off run that is missing, older than the committed benches or cells, or that lacks
 a figure fails the test. The same test runs the dc testbench narrowed to the four corners of the input range, and
-holds the predicted k within 25 % of that run's k, which lies within 2 % of the fit over the whole grid (0.2820 /V
-against 0.2841 /V at tt). The planted fault beta_factor_two doubles beta1 of M1 alone in the k prediction, which a
+holds the predicted k within 25 % of that run's k, which lies within 2 % of the fit over the whole grid (0.2832 /V
+against 0.2852 /V at tt). The planted fault beta_factor_two doubles beta1 of M1 alone in the k prediction, which a
 common beta error would not show because it cancels in k. The sign-off runs the four-point test on a copy of the
 project with the fault applied, where no sign-off run lies, and the test fails on it.
 
 ## Known limits of the prediction
 
 - The tables are taken at W = 4 um, and the kit bins its models by width. A 2 um half of M1 has a lower KP than a
-  4 um device ("Triode quad", section "Sizes and bias"), so G1 and k are predicted 4 % to 6 % high.
+  4 um device ("Triode quad", section "Sizes and bias"), so G1 and k are predicted 5 % to 7 % high.
 - The supply by branch sums is above ngspice (section "Agreement with ngspice"), because the mirrors carry less than
   their ratios at their drain voltages.
-- The PMOS input range keeps less than 100 mV at every locked corner (section "Margins"), and the conveyor's Xn
-  follower misses its X gain row at the ends of the input range ("DXCCII conveyor", section "Where the conveyor
-  falls short").
+- The noise at 1 MHz is predicted 21 % to 22 % high at every locked corner (section "Agreement with ngspice").
+- The input range judges only the room of the tails. The conveyor's Xn follower still misses its X gain row at
+  the ends of the input range, where its pairs carry most of their tails on one side ("DXCCII conveyor", section
+  "Where the conveyor falls short").
 - The X pole is predicted as the loop's crossover, and the conveyor's X bandwidth on its own bench is a little
   higher, because the loop peaks by about 2 dB ("DXCCII conveyor", section "Sign-off figures").
