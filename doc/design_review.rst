@@ -4,10 +4,11 @@ Review table
 Every finding of "Design review of the architecture", every case of the second review of the plan and every case of
 the third review of the tool is entered here once. Rows 1 to 31 carry the finding numbers of "Design review of the
 architecture": rows 1 to 15 came from the architecture, rows 16 to 26 from simulating the schematic as built and
-from the changed plan, rows 27 to 31 from the review of the plan for the Xn stage and the signal path, and the row
-after row 31 from a run of the dc bench at sf and 1.71 V at 27 C and 85 C. The row
-after row 15 came from the sign-off's run time on two cores, and the four rows after it are the cases of the second
-review, which came from a second reading of the architecture and the specification. The last rows are the cases of
+from the changed plan, and rows 27 to 31 from the review of the plan for the Xn stage and the signal path. The row
+after row 31 came from a run of the dc bench at sf and 1.71 V at 27 C and 85 C, and the one after it from runs with
+in1 away from the benches' levels. The row after row 15 came from the sign-off's run time on two cores, and the
+four rows after it are the cases of the second review, which came from a second reading of the architecture and
+the specification. The last rows are the cases of
 the third review of the tool, which ran .ci/run on a clean clone on two cores and tried the commands with bad inputs
 and new bias points. Where the test is not built yet, the row names the part that will carry it or the open row of
 signoff/pending that stands for it.
@@ -334,6 +335,11 @@ documents or the messages, or a gap in the tests.
      - high
      - Tails on their own diode near weak inversion; short, wide Xn pairs.
      - Crossing study: 1.98 %, 1.42 %.
+   * - The in1 level and common mode
+     - The documents gave the in1 bandwidth with no in1 level, and the in1 common mode only as about vref.
+     - low
+     - The testbench and ports tables and "Where the multiplier falls short" say both.
+     - None; documents only.
    * - A stale sizing record is used
      - After ``gimtriode size``, k in the specification was changed from 0.28 to 0.20, and ``gimtriode netlist``
        wrote benches at 0.28 with exit 0.

@@ -17,8 +17,8 @@ specification and the gm/ID tables (document "Sizing"), with the conveyor sized 
 
 | Port | Kind | Use |
 |---|---|---|
-| in1p, in1n | input | first input, differential about vref |
-| vref | input | DC level of in1, shifted to the core common mode |
+| in1p, in1n | input | first input, differential about vref; its common mode must equal vref, because any difference reaches the differential output with little attenuation |
+| vref | input | DC level of in1, shifted to the core common mode; driven from a low impedance; the sign-off figures are taken with an ideal source |
 | in2p, in2n | input | second input, differential about VC1, on the gates of M1 and M1' |
 | outp, outn | output | differential output about the core common mode |
 | vc2 | input | gate of the load M2, which tunes k |
@@ -35,7 +35,7 @@ operating point without nodesets. `signoff run` and `gimtriode sim` run the same
 |---|---|---|
 | benches/dc.sp | op, then dc of in1,d from -0.3 V to 0.3 V in 50 mV steps within each 0.1 V step of in2,d | supply_ua, k_per_volt (least-squares fit of k x y over the grid), error_pct (largest distance from the fit over k x 0.09 V2), k_error_pct (against the k target of the sizing record), the operating point |
 | benches/noise.sp | noise of v(outp, outn) from 10 kHz to 20 MHz, both inputs at zero | onoise_1mhz_nv, onoise_int_uv |
-| benches/ac.sp | ac with in1 driven at in2,d = +0.3 V, then in2 driven at in1,d = +0.3 V | bw_in1_mhz, bw_in2_mhz |
+| benches/ac.sp | ac with in1 driven about in1,d = 0 at in2,d = +0.3 V, then in2 driven about in2,d = 0 at in1,d = +0.3 V | bw_in1_mhz, bw_in2_mhz |
 | benches/tune.sp | dc over the four corners of the input grid at five VC2 levels from 1.04 V to 1.8 V | k at each level, k_ratio |
 | benches/mismatch.sp | ac at 1 MHz, one mismatch sample a run | feed_in1, feed_in2, offset_mv, out_cm_mv |
 | benches/doubler.sp | tran of 1 us, both inputs from one 5 MHz sine of 0.3 V, fourier | second_over_first_db |
@@ -153,6 +153,9 @@ gimtriode:study:crossings.
   the conveyor).
 - Both feedthrough rows miss, set by the conveyors' X offset and Xn gain under mismatch (document "DXCCII
   conveyor", section "Mismatch").
+- The bandwidth from in1 holds about in1,d = 0 only. With in1 held at a DC level the X common modes of the two
+  conveyors no longer cancel, the response from in1 is not flat, and at in1,d = -0.3 V it fails 20 MHz, so a large
+  in1 signal above a few MHz is not multiplied cleanly.
 - The output is still moving 50 ns to 200 ns after a step on in1, by 7.68 % to 11.1 % of the step. The
   full-scale step moves Y by 130 mV, and each conveyor's own settling row, for a 0.1 V step, misses at 1.1 % to
   1.6 %.
