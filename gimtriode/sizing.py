@@ -425,7 +425,7 @@ def larger_share(table, size, tail, difference, vds=1.0):
         low = table.at_current(size.l, size.w, tail - current, vds)
         return high, high["vgs"] - low["vgs"]
 
-    # the share rises with the difference of the gates; the least share searched is a thousandth of the tail
+    # the share rises with the difference of the gates; the smaller device keeps at least a thousandth of the tail
     lower, upper = tail / 2, tail * (1 - 1e-3)
     point, reached = pair(upper)
     if reached < difference:

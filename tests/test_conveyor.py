@@ -195,6 +195,19 @@ def test_difference_pair_width_by_hand(sized, planted):
     assert point["gm"] / current >= conveyor.DIFFERENCE_GM_ID * 0.99, f"gm/ID {point['gm'] / current:.2f} /V"
 
 
+@pytest.mark.parametrize("offset, rule", [(3e-3, "gm/ID"), (1.1e-3, "area")])
+def test_difference_pair_takes_the_wider_of_its_two_widths_either_way(sized, offset, rule):
+    """At the design file's offset target the gm/ID bound is the wider, at the conveyor_offset row's the area."""
+    targets = dataclasses.replace(sized.design.conveyor, offset=offset)
+    drawn = conveyor.design(targets, sized.bias, sized.typical, kit.find(sized.design.kit).matching)
+    pfet, current = sized.typical["pfet_01v8"], drawn.currents["pair"]
+    narrowest = current / pfet.at_gm_id(conveyor.DIFFERENCE_GM_ID, conveyor.DIFFERENCE_LENGTH, 0.5).id_w
+    area = (kit.find(sized.design.kit).matching("pfet_01v8") / math.sqrt(conveyor.PAIR_SHARE * offset ** 2 / 6)) ** 2
+    widths = {"gm/ID": narrowest, "area": area / conveyor.DIFFERENCE_LENGTH}
+    assert widths[rule] == max(widths.values()), widths
+    assert within(widths[rule], drawn.sizes["difference_pair"].w, 0.02), (widths, drawn.sizes["difference_pair"])
+
+
 # the input range: the pair device that carries the larger share of its tail, and the room left under vdd
 
 def share(sized, difference):
